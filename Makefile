@@ -1,0 +1,49 @@
+CONFIG := signoff/abeam_delta.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+RTL := rtl/conversion_control.sv rtl/conversion_control_cosim.sv
+LOGIC := build/rtl/conversion_control.vvp
+
+.PHONY: all rtl tran psr gain memory unit test signoff gds lvs model-sndr datasheet clean
+
+all: rtl
+
+# LOGIC
+rtl: $(LOGIC)
+
+$(LOGIC): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/conversion_control_cosim.sv rtl/conversion_control.sv
+
+# BENCHES AT ONE CORNER
+tran: rtl
+	signoff sim $(CONFIG) tran --corner $(CORNER)
+
+psr: rtl
+	signoff sim $(CONFIG) psr --corner $(CORNER)
+
+gain: rtl
+	signoff sim $(CONFIG) gain --corner $(CORNER)
+
+memory:
+	signoff sim $(CONFIG) memory --corner $(CORNER)
+
+# TESTS
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+# NOT BUILT YET
+gds lvs model-sndr datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

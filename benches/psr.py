@@ -1,0 +1,68 @@
+"""Supply-ripple bench: the held residue's movement under 20 mV, 1 MHz ripple on VDDA."""
+
+import pathlib
+import resource
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from abeam import design, measure, modulator, ngspice  # noqa: E402
+
+T = design.CLOCK_PERIOD
+FIRST_EDGE = 10e-9
+LOCK_CLOCKS = 14
+VIN_STEP = 2e-3
+RIPPLE = 0.02
+RIPPLE_FREQUENCY = 1e6
+RIPPLE_PERIODS = 3
+
+
+def main():
+    started = time.process_time()
+    settings = ngspice.environment()
+    folder = pathlib.Path(settings["SIGNOFF_DIR"])
+    code, total, gains = modulator.trim_search(folder, settings)
+    ngspice.note(f"trim: code {code}, G_total {total:.4f}")
+
+    # The clock stops low after the lock, so no update can fire during the ripple.
+    clock_end = FIRST_EDGE + LOCK_CLOCKS * T
+    step_at = clock_end + 300e-9
+    trend = (step_at + 300e-9, step_at + 800e-9)
+    ripple_start = trend[1]
+    stop = ripple_start + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+    clock = modulator.clock_edges(LOCK_CLOCKS, FIRST_EDGE)
+    reset = modulator.reset_start() + [(FIRST_EDGE + 30e-9, 0.0), (FIRST_EDGE + 30.2e-9, "{vddd}")]
+    vin = [(0.0, design.VCM), (step_at, design.VCM), (step_at + 1e-9, design.VCM + VIN_STEP)]
+    vdda = f"sin({{vdd}} {RIPPLE} {RIPPLE_FREQUENCY:.6g} {ripple_start:.6g})"
+    body = (ngspice.top_level(folder)
+            + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, vdda)
+            + f".tran 0.5n {stop:.6g}\n" + modulator.RUN
+            + f"meas tran vres_before avg v(xdut.vres) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
+            + f"meas tran vres_after avg v(xdut.vres) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
+            + f"meas tran vin_before avg v(vin) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
+            + f"meas tran vin_after avg v(vin) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
+            + "set wr_singlescale\nwrdata psr.txt v(xdut.vres)\n.endc\n")
+    text = ngspice.run("psr", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    values = ngspice.measured(text, ["vres_before", "vres_after", "vin_before", "vin_after"])
+    gain = (values["vres_after"] - values["vres_before"]) / (values["vin_after"] - values["vin_before"])
+    if not 0.1 < gain < 0.5:
+        raise measure.MeasureError(f"G_S of {gain:.4f} from the 2 mV step is no hold-node gain")
+    data = ngspice.table(folder / "psr.txt", ["vres"])
+    swing = measure.detrended_peak_to_peak(data["time"], data["vres"], trend, (ripple_start, stop))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.report({
+        "residue_ripple_mv": swing / gain * 1e3,
+        "vres_ripple_mv": swing * 1e3,
+        "hold_gain": gain,
+        "trim_code": code,
+        "cpu_seconds": time.process_time() - started + children.ru_utime + children.ru_stime,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"psr bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,167 @@
+* UNIT CAPACITOR BANKS
+* Every unit is its own instance so that each draws its own mismatch.
+.subckt dac_unit1 TOP BOT
+XC TOP BOT cap_cmim w=1.15u l=1.15u $ 1.32 um2, just above the kit's minimum MIM area
+.ends dac_unit1
+
+.subckt dac_unit2 TOP BOT
+X1 TOP BOT dac_unit1
+X2 TOP BOT dac_unit1
+.ends dac_unit2
+
+.subckt dac_unit4 TOP BOT
+X1 TOP BOT dac_unit2
+X2 TOP BOT dac_unit2
+.ends dac_unit4
+
+.subckt dac_unit8 TOP BOT
+X1 TOP BOT dac_unit4
+X2 TOP BOT dac_unit4
+.ends dac_unit8
+
+.subckt dac_unit16 TOP BOT
+X1 TOP BOT dac_unit8
+X2 TOP BOT dac_unit8
+.ends dac_unit16
+
+.subckt dac_unit32 TOP BOT
+X1 TOP BOT dac_unit16
+X2 TOP BOT dac_unit16
+.ends dac_unit32
+
+.subckt dac_unit64 TOP BOT
+X1 TOP BOT dac_unit32
+X2 TOP BOT dac_unit32
+.ends dac_unit64
+
+* BIT SWITCHES
+* In the update the bottom plate takes VREFP through the PMOS pair when D is high and VREFN through
+* the NMOS pair when D is low; in tracking it rests on VCM. Widths follow the bit weight.
+.subckt dac_bit64 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
+XMIP DB D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of the code bit
+XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP1 UP DB VREFP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ stacked pair, twice the width of one switch for 64 units, 300 Ohm
+XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full VDDD overdrive at 0.1 V
+XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel for the lowest threshold at VCM
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its well must take VREFP
+.ends dac_bit64
+
+.subckt dac_bit16 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
+XMIP DB D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of the code bit
+XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP1 UP DB VREFP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, twice the width of one switch for 16 units
+XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full VDDD overdrive at 0.1 V
+XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel for the lowest threshold at VCM
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ its well must take VREFP
+.ends dac_bit16
+
+.subckt dac_bit4 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
+XMIP DB D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of the code bit
+XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP1 UP DB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, twice the width of one switch for up to 8 units
+XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ full VDDD overdrive at 0.1 V
+XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel for the lowest threshold at VCM
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ its well must take VREFP
+.ends dac_bit4
+
+.subckt dac_dummy BOT VREFN VCM UPDATE TRACK TRACK_B VDDD VSS
+XMN2 BOT UPDATE VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ coded 0, so VREFN in every update
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel at VCM
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends dac_dummy
+
+* SWITCHES AT VCM
+* Every switch on TOP, VRES and the C_H2 plates sits near VCM, where a lone NMOS has 45 kOhm um at
+* ss_cold. Each is a transmission gate whose PMOS has its body on VCM: no body effect, no junction
+* to a supply, and equal widths cancel most of the channel and overlap charge when the gate opens.
+.subckt vcm_switch A B ON ON_B VCM VSS
+XMN A ON B VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long channel has the lowest threshold at 0.6 V; 2.9 kOhm with the PMOS at ss_cold
+XMP A ON_B B VCM sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ width of the NMOS balances their injection
+.ends vcm_switch
+
+.subckt vcm_switch_wide A B ON ON_B VCM VSS
+XMN A ON B VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1.2 kOhm with the PMOS at ss_cold, parks 556 fF to 0.1 % in 4 ns
+XMP A ON_B B VCM sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ injection on TOP within -9 to +2 mV over the corners
+.ends vcm_switch_wide
+
+.subckt feedback_dac VIN VCM VREFP VREFN VRES D6 D5 D4 D3 D2 D1 D0 PHI1 PHI1E PHI2 PHI2E FLIP VDDD VSS
+
+* PHASE BUFFERS
+XB1 UPDATE_B PHI1 VDDD VSS sg13g2_inv_4 $ eight bits of bottom switches
+XB2 UPDATE UPDATE_B VDDD VSS sg13g2_inv_4
+XB3 TRACK_B PHI2 VDDD VSS sg13g2_inv_4
+XB4 TRACK TRACK_B VDDD VSS sg13g2_inv_4
+XB5 PARK_B PHI1E VDDD VSS sg13g2_inv_2 $ park switch, 10 um of gate each half
+XB6 PARK PARK_B VDDD VSS sg13g2_inv_2
+XB7 JOIN_B PHI2E VDDD VSS sg13g2_inv_2
+XB8 JOIN JOIN_B VDDD VSS sg13g2_inv_2
+XB9 FLIP_B FLIP VDDD VSS sg13g2_inv_1
+XB10 HOLD_A_B FLIP PHI2E VDDD VSS sg13g2_nand2_1 $ C_H2 straight while FLIP is high
+XB11 HOLD_A HOLD_A_B VDDD VSS sg13g2_inv_1
+XB12 HOLD_B_B FLIP_B PHI2E VDDD VSS sg13g2_nand2_1 $ C_H2 exchanged while FLIP is low
+XB13 HOLD_B HOLD_B_B VDDD VSS sg13g2_inv_1
+
+* SHARED TOP PLATE
+* TOP carries C_S and the DAC; it is parked on VCM in the update and joins VRES in the track phase.
+XTOP TOP VRES JOIN JOIN_B VCM VSS vcm_switch
+XPARK TOP VCM PARK PARK_B VCM VSS vcm_switch_wide
+
+* INPUT CAPACITOR
+XCS1 TOP SAMPLE dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the DAC see one gain
+XCS2 TOP SAMPLE dac_unit64
+XMSIN SAMPLE TRACK VIN VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ VIN spans 0.1 to 1.1 V; long channel keeps mid-range on at ss_cold
+XMSIP SAMPLE TRACK_B VIN VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.5 kOhm at mid-range and ss_cold, input pole above 300 MHz
+XMSCN SAMPLE UPDATE VCM VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ parks C_S on VCM in the update
+XMSCP SAMPLE UPDATE_B VCM VDDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* BINARY DAC
+XC6 TOP BOT6 dac_unit64
+XC5 TOP BOT5 dac_unit32
+XC4 TOP BOT4 dac_unit16
+XC3 TOP BOT3 dac_unit8
+XC2 TOP BOT2 dac_unit4
+XC1 TOP BOT1 dac_unit2
+XC0 TOP BOT0 dac_unit1
+XCD TOP BOTD dac_unit1 $ dummy, always at VREFN in the update, so the DAC is 128 units
+XS6 BOT6 D6 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit64
+XS5 BOT5 D5 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit16
+XS5B BOT5 D5 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit16 $ two halves for 32 units
+XS4 BOT4 D4 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit16
+XS3 BOT3 D3 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit4
+XS2 BOT2 D2 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit4
+XS1 BOT1 D1 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit4
+XS0 BOT0 D0 VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS dac_bit4
+XSD BOTD VREFN VCM UPDATE TRACK TRACK_B VDDD VSS dac_dummy
+
+* HOLD CAPACITORS
+* C_H1 + C_p = C_H2, so the exchange of C_H2 cancels the old residue, and C_H1 + C_p + C_H2 with the
+* top plate's parasitic makes 256 units, so G_S = 1/4. C_p is about 55 units: A1's input, the
+* switches' junctions and channels, and wiring.
+XH1A VRES VCM dac_unit32 $ C_H1, 45 units
+XH1B VRES VCM dac_unit8
+XH1C VRES VCM dac_unit4
+XH1D VRES VCM dac_unit1
+XH2A HOLD_P HOLD_N dac_unit64 $ C_H2, 100 units, exchanged at every update
+XH2B HOLD_P HOLD_N dac_unit32
+XH2C HOLD_P HOLD_N dac_unit4
+XHA1 HOLD_P VRES HOLD_A HOLD_A_B VCM VSS vcm_switch
+XHA2 HOLD_N VCM HOLD_A HOLD_A_B VCM VSS vcm_switch
+XHB1 HOLD_N VRES HOLD_B HOLD_B_B VCM VSS vcm_switch
+XHB2 HOLD_P VCM HOLD_B HOLD_B_B VCM VSS vcm_switch
+
+* VCM DECOUPLING
+XDEC VCM VSS cap_cmim w=18u l=18u $ 0.5 pF holds VCM while the park switch draws from it
+
+* WIRE ESTIMATES
+CW1 VRES VSS 8f $ wire estimate, hold node to A1 and the hold capacitors
+CW2 TOP VSS 12f $ wire estimate, shared top plate across the array
+CW3 SAMPLE VSS 4f $ wire estimate
+CW4 HOLD_P VSS 3f $ wire estimate
+CW5 HOLD_N VSS 3f $ wire estimate
+.ends feedback_dac

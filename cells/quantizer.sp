@@ -1,0 +1,208 @@
+.subckt quantizer VQP VQN SMP VREFP VREFN Q3 Q2 Q1 Q0 RDY VDDA VDDD VSS
+
+* SAMPLING SWITCHES
+Msample_p top_p sample_b VQP VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well below the 6 kOhm source
+Msample_n top_n sample_b VQN VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well below the 6 kOhm source
+
+* CAPACITOR ARRAYS
+Xarray_p top_p bottom3_p bottom2_p bottom1_p VREFN VSS quantizer_array
+Xarray_n top_n bottom3_n bottom2_n bottom1_n bottom_half VSS quantizer_array
+
+* BOTTOM-PLATE DRIVERS
+* Bottom plates sit at VREFN while sampling. A decision for one side lifts the bit's
+* capacitor on the other side to VREFP.
+Mdrive3_pp bottom3_p bit3_n_b VREFP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
+Mdrive3_pn bottom3_p bit3_n_b VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
+Mdrive3_np bottom3_n bit3_p_b VREFP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
+Mdrive3_nn bottom3_n bit3_p_b VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
+Mdrive2_pp bottom2_p bit2_n_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
+Mdrive2_pn bottom2_p bit2_n_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
+Mdrive2_np bottom2_n bit2_p_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
+Mdrive2_nn bottom2_n bit2_p_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
+Mdrive1_pp bottom1_p bit1_n_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
+Mdrive1_pn bottom1_p bit1_n_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
+Mdrive1_np bottom1_n bit1_p_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
+Mdrive1_nn bottom1_n bit1_p_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
+
+* HALF STEP
+* One N-side unit falls from VREFP to the reference midpoint one or two gates after the
+* sampling switches open, which moves the first threshold to -0.5 LSB for the mid-tread code. A
+* series pair of units would do the same, but its middle node has no DC path and stalls
+* the simulator at the default tolerance.
+Xdivider_p VREFP middle VSS rhigh w=0.5u l=74u $ about 220 kOhm, 2.3 uA through the divider
+Xdivider_n middle VREFN VSS rhigh w=0.5u l=74u $ about 220 kOhm, 2.3 uA through the divider
+Xmiddle middle VSS cap_cmim w=12u l=12u $ takes the unit's charge with under 10 mV of droop
+Mdrive_half_p bottom_half sample_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one unit, off before the midpoint connects
+Mdrive_half_n bottom_half convert middle VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ passes the midpoint with the PMOS below
+Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ passes the midpoint with the NMOS above
+
+* LATCH, INTEGRATING STAGE
+Mtail source clock_latch VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow tail, integration gain for the offset
+Minput_p fall_p top_p source VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2, 2.8 mV offset sigma from the pair
+Minput_n fall_n top_n source VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2, 2.8 mV offset sigma from the pair
+Mreset_p fall_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
+Mreset_n fall_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
+
+* LATCH, REGENERATIVE STAGE
+Mtail_latch supply clock_latch_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration current
+Mcross_pp rise_p rise_n supply VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
+Mcross_pn rise_n rise_p supply VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
+Mcross_np rise_p rise_n VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
+Mcross_nn rise_n rise_p VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
+Mrelease_p rise_p fall_p VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds rise_p low until fall_p drops
+Mrelease_n rise_n fall_n VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds rise_n low until fall_n drops
+
+* SAMPLE PHASES
+Msample_b_p sample_b SMP VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives both sampling switches
+Msample_b_n sample_b SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ drives both sampling switches
+Mclear_p clear sample_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Mclear_n clear sample_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Mconvert_p convert clear VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Mconvert_n convert clear VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+
+* LATCH STATE
+* Both latch outputs rise a little together before they split; the NOR threshold sits
+* above that common rise.
+Midle_p1 idle_stack rise_p VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Midle_p2 idle rise_n idle_stack VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Midle_np idle rise_p VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Midle_nn idle rise_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Mdecided_p decided idle VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Mdecided_n decided idle VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+
+* LATCH CLOCK
+* The clock fires while converting and the latch is idle, and stays on after the last
+* decision, so the latch holds the LSB until sampling starts.
+Mclock_b_pc clock_latch_b convert VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter and the regeneration tail
+Mclock_b_pi clock_stack_p idle VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter and the regeneration tail
+Mclock_b_pa clock_latch_b armed0 clock_stack_p VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter and the regeneration tail
+Mclock_b_nc clock_latch_b convert clock_stack_n VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked
+Mclock_b_ni clock_stack_n idle VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow, leaves time to arm the next bit
+Mclock_b_na clock_stack_n armed0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked
+Mclock_p clock_latch clock_latch_b VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch tail and reset gates
+Mclock_n clock_latch clock_latch_b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch tail and reset gates
+
+* MSB
+* Each bit is a pair of dynamic nodes precharged while sampling. The winning side pulls its
+* node low, which cuts the other stack and turns on the keeper of the other node.
+Mbit3_p_pre bit3_p_b convert VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ whole sampling phase to precharge
+Mbit3_p_keep bit3_p_b bit3_n_b VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the losing side high
+Mbit3_p_rise bit3_p_b rise_p bit3_p_stack VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit3_p_lock bit3_p_stack bit3_n_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit3_n_pre bit3_n_b convert VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ whole sampling phase to precharge
+Mbit3_n_keep bit3_n_b bit3_p_b VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the losing side high
+Mbit3_n_rise bit3_n_b rise_n bit3_n_stack VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit3_n_lock bit3_n_stack bit3_p_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+
+* BIT 2
+* A bit is armed while the latch clock is low and the latch is idle again after the
+* previous bit is set, so it never takes the decision that set the previous bit.
+Marm2_p arm2_stack1 bit3_p_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm2_n arm2_stack1 bit3_n_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm2_clock arm2_stack2 clock_latch arm2_stack1 VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm2_idle armed2 decided arm2_stack2 VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm2_clear armed2 clear VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Mbit2_p_pre bit2_p_b convert VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ whole sampling phase to precharge
+Mbit2_p_keep bit2_p_b bit2_n_b VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the losing side high
+Mbit2_p_rise bit2_p_b rise_p bit2_p_stack1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit2_p_arm bit2_p_stack1 armed2 bit2_p_stack2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit2_p_lock bit2_p_stack2 bit2_n_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit2_n_pre bit2_n_b convert VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ whole sampling phase to precharge
+Mbit2_n_keep bit2_n_b bit2_p_b VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the losing side high
+Mbit2_n_rise bit2_n_b rise_n bit2_n_stack1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit2_n_arm bit2_n_stack1 armed2 bit2_n_stack2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit2_n_lock bit2_n_stack2 bit2_p_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+
+* BIT 1
+Marm1_p arm1_stack1 bit2_p_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm1_n arm1_stack1 bit2_n_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm1_clock arm1_stack2 clock_latch arm1_stack1 VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm1_idle armed1 decided arm1_stack2 VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm1_clear armed1 clear VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Mbit1_p_pre bit1_p_b convert VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ whole sampling phase to precharge
+Mbit1_p_keep bit1_p_b bit1_n_b VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the losing side high
+Mbit1_p_rise bit1_p_b rise_p bit1_p_stack1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit1_p_arm bit1_p_stack1 armed1 bit1_p_stack2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit1_p_lock bit1_p_stack2 bit1_n_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit1_n_pre bit1_n_b convert VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ whole sampling phase to precharge
+Mbit1_n_keep bit1_n_b bit1_p_b VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the losing side high
+Mbit1_n_rise bit1_n_b rise_n bit1_n_stack1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit1_n_arm bit1_n_stack1 armed1 bit1_n_stack2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+Mbit1_n_lock bit1_n_stack2 bit1_p_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ done well before the latch resets
+
+* LSB
+* The last decision stays in the latch; armed0 only marks that it has come.
+Marm0_p arm0_stack1 bit1_p_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm0_n arm0_stack1 bit1_n_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm0_clock arm0_stack2 clock_latch arm0_stack1 VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm0_idle armed0 decided arm0_stack2 VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Marm0_clear armed0 clear VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+
+* LOAD
+* load falls one gate after SMP rises, two gates before the precharge starts, so the
+* register closes on the finished code.
+Mdone_pa done_b armed0 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Mdone_pd done_b decided VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Mdone_na done_b armed0 done_stack VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked
+Mdone_nd done_stack decided VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked
+Mload_ps load_stack SMP VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ stacked
+Mload_pd load done_b load_stack VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ stacked
+Mload_ns load SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ closes the register fast
+Mload_nd load done_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Mload_b_p load_b load VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+Mload_b_n load_b load VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+
+* OUTPUT REGISTER
+* Q3 to Q1 are taken from the P-side bottom plates (VREFN for a one, VREFP for a zero),
+* which are driven, rather than from the dynamic bit nodes, which lose their level when a
+* pass gate opens onto them.
+Mpass3_n stored3 load bottom3_p VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mpass3_p stored3 load_b bottom3_p VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mout3_p Q3 stored3 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ output wire and one gate
+Mout3_n Q3 stored3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ output wire and one gate
+Mpass2_n stored2 load bottom2_p VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mpass2_p stored2 load_b bottom2_p VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mout2_p Q2 stored2 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ output wire and one gate
+Mout2_n Q2 stored2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ output wire and one gate
+Mpass1_n stored1 load bottom1_p VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mpass1_p stored1 load_b bottom1_p VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mout1_p Q1 stored1 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ output wire and one gate
+Mout1_n Q1 stored1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ output wire and one gate
+Mpass0_n stored0 load rise_n VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mpass0_p stored0 load_b rise_n VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ settles Q before RDY
+Mout0_p Q0 stored0 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ output wire and one gate
+Mout0_n Q0 stored0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ output wire and one gate
+
+* READY
+Mready_p RDY load_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow rise, RDY after the Q outputs
+Mready_n RDY load_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ output wire and one gate
+
+* WIRE ESTIMATES
+Cwire_top_p top_p VSS 3f $ wire estimate, array to latch
+Cwire_top_n top_n VSS 3f $ wire estimate, array to latch
+Cwire_clock clock_latch VSS 3f $ wire estimate, latch clock
+Cwire_convert convert VSS 3f $ wire estimate, precharge across the logic
+Cwire_refp VREFP VSS 20f $ wire estimate, reference rail along the drivers
+Cwire_refn VREFN VSS 20f $ wire estimate, reference rail along the drivers
+.ends quantizer
+
+.subckt quantizer_array TOP BOTTOM3 BOTTOM2 BOTTOM1 BOTTOM_HALF VSS
+Xbit3 TOP BOTTOM3 quantizer_four
+Xbit2 TOP BOTTOM2 quantizer_two
+Xbit1 TOP BOTTOM1 cap_cmim w=1.15u l=1.15u
+Xhalf TOP BOTTOM_HALF cap_cmim w=1.15u l=1.15u
+
+* Fixed part: 128 units less the 8 switched units and about 9 units of top-plate
+* parasitic (latch inputs, switch junctions, wire), which sets alpha = 1
+Xfixed TOP VSS cap_cmim w=1.15u l=1.15u m=111
+.ends quantizer_array
+
+.subckt quantizer_two TOP BOTTOM
+Xunit1 TOP BOTTOM cap_cmim w=1.15u l=1.15u
+Xunit2 TOP BOTTOM cap_cmim w=1.15u l=1.15u
+.ends quantizer_two
+
+.subckt quantizer_four TOP BOTTOM
+Xpair1 TOP BOTTOM quantizer_two
+Xpair2 TOP BOTTOM quantizer_two
+.ends quantizer_four

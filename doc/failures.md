@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures come from block benches run with `signoff sim` or plain ngspice at the corner named.
+
+## Feedback DAC and hold node
+
+**NMOS-only switches at VCM had no drive when cold.** A long-channel NMOS passing 0.6 V from a 1.08 V gate measured 45 kOhm um at ss_cold, and a short one 3.5 MOhm um, so a park switch sized to settle the 556 fF top plate to 0.1 % had to be 40 um wide. Its channel and overlap charge then moved the top plate by 50 mV at tt and 70 mV at ff, an input offset near 20 LSB. Fix: every switch on TOP, VRES and the C_H2 plates is a transmission gate whose PMOS has its body on VCM, with equal NMOS and PMOS widths. The park switch now measures 1.2 kOhm at ss_cold and injects -9 to +2 mV over the corners.
+
+**PMOS gates driven from a VCM rail were too slow and did not hold the switch off.** An inverter powered from VCM took 1.2 ns to reach half swing at ss_cold, and a PMOS gate resting at VCM conducts once VRES rises above VCM by a threshold, which the search does. VRES then followed the parked top plate during the hold. Fix: the PMOS gates swing between VSS and VDDD from ordinary inverters.
+
+**Short-channel switches at mid-rail were almost off at ss_cold.** The VIN switch, the C_S park switch and the DAC bottoms' VCM gates used 0.13 um devices, whose threshold near 0.6 V left VRES creeping for 15 ns after each update. Fix: 0.5 um devices there.
+
+**The hold node kept 8 % of the old residue and G_S was 0.211.** The parasitic of VRES was 139 fF rather than the planned 100 fF, because the channels of the switches that are on during tracking add charge that follows the residue, and the top plate carried a further parasitic. Fix: C_H2 of 104 units and C_H1 of 41 units, which gave G_S = 0.2506 and m = 2.8 % at tt before this change and is measured at every corner by the memory bench.
+
+## Simulation set-up
+
+**The operating point failed with `method=gear reltol=1e-4`.** Gmin and source stepping both failed on the whole modulator. Fix: default integration, and `rshunt=1e12` in the modulator benches, because the hold node and the quantizer's top plates have no DC path. It adds 0.6 pA at VRES.
+
+## Pre-amplifier and bias
+
+**The bias current followed VDDA by 6 % per 100 mV.** DIBL of the degenerated core NMOS caused it. Fix: an NMOS cascode on that device, biased from a long narrow diode, which gives 0.7 % per 100 mV.
+
+**gm R of the reference fell 10 % at ss_cold with K = 4.** The core ran in moderate inversion. Fix: K = 16, which holds gm R within 1.5 %.
+
+**A2's tail current followed VDDA through A1's output level, spreading the gain 24 % over the corners.** Fix: a cascode on VCM and longer tail units, giving 15 %.
+
+**A 16 um by 1 um input pair had 9.2 fF of gate-drain overlap.** The kit's overlap is 0.58 fF/um, not 0.36. Fix: 10 um by 1.6 um, the same 16 um2, with 5.75 fF.
+
+**A single MIM plate of 128 units' area gave 254 fF, not 278 fF.** It lacks the perimeter capacitance of the separate units. Fix: the bench's stand-in plate is sized for 278 fF.
+
+## Quantizer
+
+**Ten code errors at tt with the default tolerance.** Decisions 0.5 LSB (3.9 mV) from a threshold fall below ngspice's default reltol on the floating top plates. Fix: `reltol=1e-4` in the rdy bench.
+
+**The operating point failed with the tighter tolerance.** The logic latches were undefined with SMP starting low. Fix: the bench starts with SMP high, which clears the logic.
+
+**Timestep too small at ss_cold on VREFP.** The 50 Ohm reference drove a node of a few fF. Fix: 20 fF wire estimates on the VREFP and VREFN rails.
+
+**The StrongARM latch had 9 to 19 mV of offset sigma.** Its integration ended within about 100 ps, so the cross-coupled pair and the decision gates dominated. Fix: a double-tail latch with a current-limited tail, 3.6 mV.
+
+**The series half unit had a floating middle node.** Fix: a PMOS ties it to VREFP while sampling.
+
+**alpha was 1.023 with 116 fixed units.** The top-plate parasitic was 9.4 units, not the 4.6 estimated. Fix: 111 fixed units, alpha 0.999.
+
+**RDY rose 25 ps before Q at ff.** Q rose through two series PMOS into its load. Fix: stronger output gates and a delay cell on RDY.
+
+## Clock generator and logic
+
+**The cosim wrapper declared 15 output bits for 14 signals.** The padded top bit shifted every output by one node, so SEARCH read 0. Fix: `out[13:0]`.
+
+**The operating point failed at ss_cold with an always-on hysteresis PMOS in the pulse detector.** Fix: the hysteresis branch is gated by the input through a series PMOS.
+
+**The PHI1 width spread from 4.14 ns at ff to 7.45 ns at ss_cold.** The RC corners alone give 1.49 times, and the detector's slow edge at ss_cold added 1.3 ns. Fix: a PMOS-heavy detector that trips at a lower share of VDDD when slow, input-gated hysteresis, and PHI1E and PHI1 ended straight from the timer.
+
+**d_cosim's default delay of 1 ns put D after PHI1 at tt and ff.** Fix: `delay=100p` on the model.
