@@ -1,6 +1,7 @@
 CONFIG := signoff/abeam_delta.toml
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 RTL := rtl/conversion_control.sv rtl/conversion_control_cosim.sv
 LOGIC := build/rtl/conversion_control.vvp
@@ -36,7 +37,7 @@ unit: rtl
 signoff: rtl
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
 

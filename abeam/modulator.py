@@ -2,20 +2,26 @@
 
 from . import design, measure, ngspice
 
-# ngspice cuts trtol to 1 once XSPICE devices are present; xtrtol keeps the default of 7, which
-# halves the time points of the whole modulator.
-RUN = ".control\nset xtrtol=7\nrun\n"
+# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 3 takes fewer time points;
+# at 7 the whole modulator stopped with a timestep too small.
+RUN = ".control\nset xtrtol=3\nrun\n"
 
 OUTPUTS = ["d_out6", "d_out5", "d_out4", "d_out3", "d_out2", "d_out1", "d_out0", "cng", "ud", "delta2", "delta1", "delta0", "search"]
 
 
-def clock_edges(count, start=10e-9):
-    """PWL points of a 20 MHz clock with 0.2 ns edges, rising edges centred on start + k T.
+# POWER-UP
+# Every modulator bench starts from zero with the supplies and references ramping in 10 ns, and
+# skips the operating point. The hold node and the quantizer's top plates have no DC path, and the
+# operating point of the whole modulator was found or lost by chance. The bias settles within
+# 1.3 us, so the clock starts at 2 us.
+POWER_UP = 2e-6
+RAMP = 10e-9
 
-    The clock starts high for 3 ns, so the quantizer's logic is cleared at the operating point.
-    """
+
+def clock_edges(count, start=POWER_UP + 10e-9):
+    """PWL points of a 20 MHz clock with 0.2 ns edges, low until the first rising edge at start."""
     high = "{vddd}"
-    points = [(0.0, high), (2.9e-9, high), (3.1e-9, 0.0)]
+    points = [(0.0, 0.0)]
     for index in range(count):
         rise = start + index * design.CLOCK_PERIOD
         fall = rise + design.CLOCK_HIGH
@@ -34,27 +40,29 @@ def reset_start():
     return [(0.0, "{vddd}"), (1e-9, "{vddd}"), (1.2e-9, 0.0)]
 
 
-def fixture(vin, clock, reset, trim, vdda="{vdd}"):
+def ramp(level):
+    return f"pwl(0 0 {RAMP:.6g} {level})"
+
+
+def fixture(vin, clock, reset, trim, ripple=None):
     """Sources with real impedances and edges around the top level.
 
     vin, clock and reset are PWL texts; trim is the code 0 to 3, or a pair of PWL texts for
-    GM_TRIM1 and GM_TRIM0; vdda is the VDDA source's value.
+    GM_TRIM1 and GM_TRIM0; ripple is a source text added in series with VDDA.
     """
     if isinstance(trim, int):
         levels = ["{vddd}" if trim & 2 else "0", "{vddd}" if trim & 1 else "0"]
     else:
         levels = list(trim)
     loads = "\n".join(f"CLOAD_{name} {name} 0 5f" for name in OUTPUTS)
-    return f"""* The hold node and the quantizer's top plates have no DC path; 1 TOhm on every node
-* keeps the operating point solvable and adds 0.6 pA at VRES, a thirtieth of its leakage budget.
-.option rshunt=1e12
-VDDA_SOURCE vdda 0 {vdda}
-VDDD_SOURCE vddd 0 {{vddd}}
-VCM_SOURCE vcm_source 0 {design.VCM}
+    supply = f"VDDA_SOURCE vdda_quiet 0 {ramp('{vdd}')}\nVDDA_RIPPLE vdda vdda_quiet {ripple}" if ripple else f"VDDA_SOURCE vdda 0 {ramp('{vdd}')}"
+    return f"""{supply}
+VDDD_SOURCE vddd 0 {ramp('{vddd}')}
+VCM_SOURCE vcm_source 0 {ramp(design.VCM)}
 RCM vcm_source vcm 50
-VREFP_SOURCE vrefp_source 0 {design.VREFP}
+VREFP_SOURCE vrefp_source 0 {ramp(design.VREFP)}
 RREFP vrefp_source vrefp 50
-VREFN_SOURCE vrefn_source 0 {design.VREFN}
+VREFN_SOURCE vrefn_source 0 {ramp(design.VREFN)}
 RREFN vrefn_source vrefn 50
 VIN_SOURCE vin_source 0 {vin}
 RIN vin_source vin 1k
@@ -71,7 +79,7 @@ XDUT vin vcm vrefp vrefn vdda vddd 0 clk rst_n gm_trim1 gm_trim0 {' '.join(OUTPU
 """
 
 
-TRIM_START = 200e-9
+TRIM_START = POWER_UP + 200e-9
 TRIM_STEP = 2 * design.LSB
 TRIM_HALF = 150e-9
 
@@ -94,7 +102,7 @@ def trim_search(folder, settings):
         trim0 += [(start - 20e-9, trim0[-1][1]), (start - 19e-9, level if code & 1 else 0.0)]
         samples.append((code, start + TRIM_HALF - 10e-9, start + 2 * TRIM_HALF - 10e-9))
     stop = TRIM_START + len(design.TRIM_CODES) * 2 * TRIM_HALF
-    clock = clock_edges(3, 10e-9)
+    clock = clock_edges(3)
     clock.append((clock[-1][0] + 5e-9, 0.0))
     clock += [(clock[-1][0] + 10e-9, 0.0), (clock[-1][0] + 10.2e-9, "{vddd}")]
     measures = []
@@ -103,7 +111,7 @@ def trim_search(folder, settings):
             for node in ("vin", "res", "q"):
                 measures.append(f"meas tran {node}_{tag}{code} find {node} at={at:.6g}")
     body = (ngspice.top_level(folder) + fixture(source_text(vin), source_text(clock), source_text(reset_start()), (source_text(trim1), source_text(trim0)))
-            + f".tran 1n {stop:.6g}\n" + RUN + "let vin = v(vin)\nlet res = v(xdut.vres) - v(vcm)\nlet q = v(xdut.vqp) - v(xdut.vqn)\n"
+            + f".tran 1n {stop:.6g} uic\n" + RUN + "let vin = v(vin)\nlet res = v(xdut.vres) - v(vcm)\nlet q = v(xdut.vqp) - v(xdut.vqn)\n"
             + "\n".join(measures) + "\n.endc\n")
     text = ngspice.run("trim", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     gains = {}

@@ -1,8 +1,8 @@
 memory of the hold node: three updates, the last two with one code
 
-* The hold node and the quantizer's top plates have no DC path; 1 TOhm on every node
-* keeps the operating point solvable and adds 0.6 pA at VRES.
-.option rshunt=1e12
+* The hold node and the quantizer's top plates have no DC path; 100 TOhm on every node keeps the
+* operating point solvable. Through the MIM units' inner nodes it draws 2 pA from VRES.
+.option rshunt=1e14
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

@@ -5,8 +5,8 @@ pre-amplifier and latch offset referred to VRES, with mismatch
 
 .param difference=0
 
-* The hold node has no DC path in the quantizer's top plates; 1 TOhm keeps the operating point solvable.
-.option rshunt=1e12
+* The quantizer's top plates have no DC path; 100 TOhm on every node keeps the operating point solvable.
+.option rshunt=1e14
 
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdd}

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from abeam import design, measure, modulator, ngspice  # noqa: E402
 
 T = design.CLOCK_PERIOD
-FIRST_EDGE = 10e-9
+FIRST_EDGE = modulator.POWER_UP + 10e-9
 LOCK_CLOCKS = 14
 VIN_STEP = 2e-3
 RIPPLE = 0.02
@@ -34,10 +34,10 @@ def main():
     clock = modulator.clock_edges(LOCK_CLOCKS, FIRST_EDGE)
     reset = modulator.reset_start() + [(FIRST_EDGE + 30e-9, 0.0), (FIRST_EDGE + 30.2e-9, "{vddd}")]
     vin = [(0.0, design.VCM), (step_at, design.VCM), (step_at + 1e-9, design.VCM + VIN_STEP)]
-    vdda = f"sin({{vdd}} {RIPPLE} {RIPPLE_FREQUENCY:.6g} {ripple_start:.6g})"
+    ripple = f"sin(0 {RIPPLE} {RIPPLE_FREQUENCY:.6g} {ripple_start:.6g})"
     body = (ngspice.top_level(folder)
-            + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, vdda)
-            + f".tran 0.5n {stop:.6g}\n" + modulator.RUN
+            + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, ripple)
+            + f".tran 0.5n {stop:.6g} uic\n" + modulator.RUN
             + f"meas tran vres_before avg v(xdut.vres) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
             + f"meas tran vres_after avg v(xdut.vres) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
             + f"meas tran vin_before avg v(vin) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"

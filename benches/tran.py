@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from abeam import design, measure, modulator, ngspice  # noqa: E402
 
 T = design.CLOCK_PERIOD
-FIRST_EDGE = 10e-9
+FIRST_EDGE = modulator.POWER_UP + 10e-9
 SEGMENT_CLOCKS = 20
 ABOVE_RANGE_CLOCKS = 8
 RAMP_CLOCKS = 24
@@ -27,15 +27,16 @@ def edge(index):
 def schedule():
     """Input, reset and the clocks of each segment, as edge indices.
 
-    Each reset falls a quarter clock after an edge, while VIN moves to the next level, and
-    rises a clock later, so the logic sees the release at the following edge.
+    Each reset falls 20 ns after the last counted edge, once its code has been sampled, while
+    VIN moves to the next level, and rises a clock later, so the logic sees the release at the
+    following edge.
     """
     vin = [(0.0, DC_INPUTS[0])]
     reset = modulator.reset_start()
     segments, index = [], 1
     for number, level in enumerate(DC_INPUTS):
         if number:
-            at = edge(index) + 12e-9
+            at = edge(index) + 20e-9
             vin += [(at, vin[-1][1]), (at + 5e-9, level)]
             reset += [(at, "{vddd}"), (at + 0.2e-9, 0.0)]
             index += 1
@@ -71,13 +72,15 @@ def main():
     bits = [f"v({name})" for name in modulator.OUTPUTS[:7]]
     body = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
                                                           modulator.source_text(reset), code)
-            + f".tran 0.2n {stop:.6g}\n" + modulator.RUN
-            + f"meas tran analog_power avg '-v(vdda)*i(vdda_source)-v(vcm_source)*i(vcm_source)-v(vrefp_source)*i(vrefp_source)-v(vrefn_source)*i(vrefn_source)' from=0 to={stop:.6g}\n"
-            + f"meas tran digital_power avg '-v(vddd)*i(vddd_source)' from=0 to={stop:.6g}\n"
-            + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng)\n.endc\n")
+            + f".tran 0.2n {stop:.6g} uic\n" + modulator.RUN
+            + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng)\n"
+            + "let analog = -v(vdda)*i(vdda_source) - v(vcm_source)*i(vcm_source) - v(vrefp_source)*i(vrefp_source) - v(vrefn_source)*i(vrefn_source)\n"
+            + "let digital = -v(vddd)*i(vddd_source)\n"
+            + f"meas tran analog_power avg analog from={FIRST_EDGE:.6g} to={stop:.6g}\n"
+            + f"meas tran digital_power avg digital from={FIRST_EDGE:.6g} to={stop:.6g}\n.endc\n")
     text = ngspice.run("tran", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     power = ngspice.measured(text, ["analog_power", "digital_power"])
-    figures = evaluate(folder / "tran.txt", segments, above, ramp_edges, float(settings["SIGNOFF_VDD"]))
+    figures = evaluate(folder / "tran.txt", segments, above, ramp_edges, float(settings["SIGNOFF_VDDD"]))
     figures["analog_power_uw"] = power["analog_power"] * 1e6
     figures["digital_power_uw"] = power["digital_power"] * 1e6
     figures["trim_code"] = code

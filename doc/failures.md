@@ -14,7 +14,13 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 ## Simulation set-up
 
-**The operating point failed with `method=gear reltol=1e-4`.** Gmin and source stepping both failed on the whole modulator. Fix: default integration, and `rshunt=1e12` in the modulator benches, because the hold node and the quantizer's top plates have no DC path. It adds 0.6 pA at VRES.
+**The operating point failed with `method=gear reltol=1e-4`.** Gmin and source stepping both failed on the whole modulator, whose hold node and quantizer top plates have no DC path, while the logic's undefined outputs sat at half of VDDD. Fix: default integration, `rshunt` in the modulator benches, undefined logic outputs at 0 V, a clock that starts high so the quantizer's logic is cleared, and a reset that falls at 1 ns so the logic's asynchronous reset sees an edge.
+
+**`rshunt=1e12` drew 210 pA from the hold node.** It reaches the inner node of every MIM unit, 350 of which sit on VRES and the top plate, and VRES drifted by 0.19 mV/us in the ripple bench. It also left the offset bench stopping with a timestep too small on VREFP. Fix: `rshunt=1e14`, which draws 2 pA; at 1e15 the operating point of the ripple bench was not found.
+
+**The whole modulator took over 30 CPU minutes at tt for 126 clocks.** Each Newton iteration loaded 580 PSP devices, 410 of them in the kit's standard cells of the quantizer and clock generator, and ngspice cuts trtol to 1 once XSPICE devices are present. Fix: the quantizer's logic and the clock generator were rewritten as hand-drawn gates (248 to 120 and 162 to 49 devices), the DAC's bit drivers became stacked switches (158 to 113), and `set xtrtol=3` relaxes the step control. At 7 the run stopped with a timestep too small.
+
+**The quantizer's codes were wrong at the default reltol.** At 1e-3 ngspice took 180 to 240 ps steps through a latch decision, longer than its regeneration time constant, so decisions 0.5 LSB from a threshold flipped. Fix: `reltol=1e-4` for every simulation of the configuration.
 
 ## Pre-amplifier and bias
 
@@ -40,6 +46,16 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The series half unit had a floating middle node.** Fix: a PMOS ties it to VREFP while sampling.
 
+**A bit was armed during the previous bit's decision in the hand-drawn SAR logic.** The idle signal arrives two gates after the latch output and the capture after one. Fix: arming also needs the latch clock low.
+
+**A shared arming node dumped its charge into the next bit mid-decision.** Fix: each bit has its own arming stack, with the bit-set devices at the supply end.
+
+**The output register's pass gate opened onto a floating bit node and lifted it to 0.5 V.** Fix: Q3 to Q1 are taken from the driven bottom plates.
+
+**A losing bit node leaked away while the latch held the LSB for 20 ns.** Fix: cross-coupled PMOS keepers.
+
+**The series half unit's floating middle node rang under the MIM units' 55 mOhm and stopped the simulator.** Fix: the half unit moves to a rhigh divider's midpoint near 0.6 V.
+
 **alpha was 1.023 with 116 fixed units.** The top-plate parasitic was 9.4 units, not the 4.6 estimated. Fix: 111 fixed units, alpha 0.999.
 
 **RDY rose 25 ps before Q at ff.** Q rose through two series PMOS into its load. Fix: stronger output gates and a delay cell on RDY.
@@ -53,3 +69,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **The PHI1 width spread from 4.14 ns at ff to 7.45 ns at ss_cold.** The RC corners alone give 1.49 times, and the detector's slow edge at ss_cold added 1.3 ns. Fix: a PMOS-heavy detector that trips at a lower share of VDDD when slow, input-gated hysteresis, and PHI1E and PHI1 ended straight from the timer.
 
 **d_cosim's default delay of 1 ns put D after PHI1 at tt and ff.** Fix: `delay=100p` on the model.
+
+**With rppd and cap_cmim the pulse timer's RC moved by 50 % from ff to ss, so PHI2 rose at 7.57 ns at ss.** No detector trip point made up for it. Fix: an NMOS gate as the timer capacitor, whose oxide corner opposes the resistor's; PHI2 now rises at 6.58 ns at ss.
+
+**A FLIP toggle clocked from a slow edge and its inverse could race and cancel itself.** Fix: the master is clocked by PHI2 and the slave by PHI1, which never overlap.
