@@ -9,7 +9,7 @@ CLOCK_PERIOD = 50e-9
 CLOCK_HIGH = 25e-9
 
 # Group delay of the pre-amplifier at tt, code 2, with the quantizer as load (gain bench).
-TAU_D = 3.2e-9
+TAU_D = 3.5e-9
 
 # The quantizer's capacitor ratio gives LSB_q = LSB, so alpha is 1 by design.
 ALPHA = 1.0

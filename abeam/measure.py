@@ -150,6 +150,23 @@ def detrended_peak_to_peak(times, values, trend, window):
     return max(residues) - min(residues)
 
 
+def detrended_step(times, values, before, after):
+    """Mean of values over after, less the straight line fitted over before and carried on.
+
+    A steady drift (leakage of a hold node) then adds nothing to the step.
+    """
+    _check_series(times, values)
+    fit = [(t, v) for t, v in zip(times, values) if before[0] <= t <= before[1]]
+    later = [(t, v) for t, v in zip(times, values) if after[0] <= t <= after[1]]
+    if len(fit) < 2 or not later:
+        raise MeasureError("the windows before and after the step hold too few points")
+    mean_t = sum(t for t, _ in fit) / len(fit)
+    mean_v = sum(v for _, v in fit) / len(fit)
+    spread = sum((t - mean_t) ** 2 for t, _ in fit)
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in fit) / spread if spread else 0.0
+    return sum(v - mean_v - slope * (t - mean_t) for t, v in later) / len(later)
+
+
 def memory_fraction(before, first, second):
     """Share m of the old residue left after an update.
 

@@ -1,33 +1,31 @@
 memory of the hold node: three updates, the last two with one code
 
-* The hold node and the quantizer's top plates have no DC path; 100 TOhm on every node keeps the
-* operating point solvable. Through the MIM units' inner nodes it draws 2 pA from VRES.
-.option rshunt=1e14
-
 * SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vcm vcm_source 0 0.6
+* The bench starts from zero with the supplies ramping in 10 ns and skips the operating point,
+* which the floating hold node leaves to chance. The bias settles within 1.3 us.
+vdda vdda 0 pwl(0 0 10n {vdd})
+vddd vddd 0 pwl(0 0 10n {vddd})
+vcm vcm_source 0 pwl(0 0 10n 0.6)
 rcm vcm_source vcm 50
-vrefp vrefp_source 0 1.1
+vrefp vrefp_source 0 pwl(0 0 10n 1.1)
 rrefp vrefp_source vrefp 50
-vrefn vrefn_source 0 0.1
+vrefn vrefn_source 0 pwl(0 0 10n 0.1)
 rrefn vrefn_source vrefn 50
 
 * INPUT, CLOCK AND EVENTS
-* VIN sits at 0.5 V. Updates at the edges of 10, 60 and 110 ns take D = 72, then 56 twice,
+* VIN sits at 0.5 V. Updates at the edges of 2010, 2060 and 2110 ns take D = 72, then 56 twice,
 * so the residue before the second update differs from the one before the third. A 4 mV step
 * of VIN after the last update gives the hold node's gain without its offset.
-vin vin_source 0 pwl(0 0.5 135n 0.5 136n 0.504)
+vin vin_source 0 pwl(0 0.5 2135n 0.5 2136n 0.504)
 rin vin_source vin 1k
-vclk clk_source 0 pulse(0 {vddd} 9.9n 0.2n 0.2n 24.8n 50n)
+vclk clk_source 0 pulse(0 {vddd} 2009.9n 0.2n 0.2n 24.8n 50n)
 rclk clk_source clk 50
-vevt evt_source 0 pwl(0 {vddd} 130n {vddd} 130.2n 0)
+vevt evt_source 0 pwl(0 {vddd} 2130n {vddd} 2130.2n 0)
 revt evt_source evt 50
-vd6 d6_source 0 pwl(0 {vddd} 60.3n {vddd} 60.4n 0)
-vd5 d5_source 0 pwl(0 0 60.3n 0 60.4n {vddd})
-vd4 d4_source 0 pwl(0 0 60.3n 0 60.4n {vddd})
-vd3 d3_source 0 pwl(0 {vddd} 60.3n {vddd} 60.4n {vddd})
+vd6 d6_source 0 pwl(0 {vddd} 2060.3n {vddd} 2060.4n 0)
+vd5 d5_source 0 pwl(0 0 2060.3n 0 2060.4n {vddd})
+vd4 d4_source 0 pwl(0 0 2060.3n 0 2060.4n {vddd})
+vd3 d3_source 0 {vddd}
 rd6 d6_source d6 50
 rd5 d5_source d5 50
 rd4 d4_source d4 50
@@ -51,16 +49,16 @@ cq0 q0 0 5f
 crdy rdy 0 5f
 cclkl clkl 0 20f
 
-.tran 0.1n 160n
+.tran 0.1n 2160n 0 0.5n uic
 
 .control
 run
-meas tran residue1 find v(vres) at=55n
-meas tran residue2 find v(vres) at=105n
-meas tran residue3 find v(vres) at=134n
-meas tran stepped find v(vres) at=159n
-meas tran vin_before find v(vin) at=134n
-meas tran vin_after find v(vin) at=159n
+meas tran residue1 find v(vres) at=2055n
+meas tran residue2 find v(vres) at=2105n
+meas tran residue3 find v(vres) at=2134n
+meas tran stepped find v(vres) at=2159n
+meas tran vin_before find v(vin) at=2134n
+meas tran vin_after find v(vin) at=2159n
 let m = (residue3 - residue2) / (residue2 - residue1)
 let hold_gain = (stepped - residue3) / (vin_after - vin_before)
 let memory_pct = 100 * m

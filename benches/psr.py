@@ -38,17 +38,17 @@ def main():
     body = (ngspice.top_level(folder)
             + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, ripple)
             + f".tran 0.5n {stop:.6g} uic\n" + modulator.RUN
-            + f"meas tran vres_before avg v(xdut.vres) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
-            + f"meas tran vres_after avg v(xdut.vres) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
             + f"meas tran vin_before avg v(vin) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
             + f"meas tran vin_after avg v(vin) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
             + "set wr_singlescale\nwrdata psr.txt v(xdut.vres)\n.endc\n")
     text = ngspice.run("psr", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
-    values = ngspice.measured(text, ["vres_before", "vres_after", "vin_before", "vin_after"])
-    gain = (values["vres_after"] - values["vres_before"]) / (values["vin_after"] - values["vin_before"])
+    values = ngspice.measured(text, ["vin_before", "vin_after"])
+    data = ngspice.table(folder / "psr.txt", ["vres"])
+    # The hold node drifts with its leakage, so the step is taken about the drift's trend.
+    step = measure.detrended_step(data["time"], data["vres"], (step_at - 300e-9, step_at), (step_at + 200e-9, step_at + 300e-9))
+    gain = step / (values["vin_after"] - values["vin_before"])
     if not 0.1 < gain < 0.5:
         raise measure.MeasureError(f"G_S of {gain:.4f} from the 2 mV step is no hold-node gain")
-    data = ngspice.table(folder / "psr.txt", ["vres"])
     swing = measure.detrended_peak_to_peak(data["time"], data["vres"], trend, (ripple_start, stop))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.report({

@@ -141,15 +141,14 @@ XSD BOTD VREFN VCM UPDATE TRACK TRACK_B VDDD VSS dac_dummy
 
 * HOLD CAPACITORS
 * C_H1 + C_p = C_H2, so the exchange of C_H2 cancels the old residue, and C_H1 + C_p + C_H2 with the
-* top plate's parasitic makes 256 units, so G_S = 1/4. C_p is about 55 units: A1's input, the
+* top plate's parasitic makes 256 units, so G_S = 1/4. C_p is about 65 units: A1's input, the
 * switches' junctions and channels, and wiring.
-XH1A VRES VCM dac_unit32 $ C_H1, 45 units
+XH1A VRES VCM dac_unit32 $ C_H1, 40 units
 XH1B VRES VCM dac_unit8
-XH1C VRES VCM dac_unit4
-XH1D VRES VCM dac_unit1
-XH2A HOLD_P HOLD_N dac_unit64 $ C_H2, 100 units, exchanged at every update
+XH2A HOLD_P HOLD_N dac_unit64 $ C_H2, 105 units, exchanged at every update
 XH2B HOLD_P HOLD_N dac_unit32
-XH2C HOLD_P HOLD_N dac_unit4
+XH2C HOLD_P HOLD_N dac_unit8
+XH2D HOLD_P HOLD_N dac_unit1
 XHA1 HOLD_P VRES HOLD_A HOLD_A_B VCM VSS vcm_switch
 XHA2 HOLD_N VCM HOLD_A HOLD_A_B VCM VSS vcm_switch
 XHB1 HOLD_N VRES HOLD_B HOLD_B_B VCM VSS vcm_switch

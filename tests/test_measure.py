@@ -160,6 +160,22 @@ def test_ripple_needs_points_in_both_windows():
         measure.detrended_peak_to_peak([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], (5.0, 6.0), (0.0, 2.0))
 
 
+# STEP ABOUT A DRIFT
+
+def test_step_about_a_drift_removes_the_drift_and_keeps_the_sign():
+    times = [index * 1e-9 for index in range(1000)]
+    drift = [0.24e-3 * t / 1e-6 for t in times]
+    up = [d + (0.5e-3 if t > 500e-9 else 0.0) for d, t in zip(drift, times)]
+    assert measure.detrended_step(times, up, (200e-9, 500e-9), (700e-9, 800e-9)) == pytest.approx(0.5e-3, rel=1e-6)
+    down = [d - (0.5e-3 if t > 500e-9 else 0.0) for d, t in zip(drift, times)]
+    assert measure.detrended_step(times, down, (200e-9, 500e-9), (700e-9, 800e-9)) == pytest.approx(-0.5e-3, rel=1e-6)
+
+
+def test_step_needs_points_in_its_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.detrended_step([0.0, 1.0], [0.0, 1.0], (5.0, 6.0), (0.0, 1.0))
+
+
 # MEMORY
 
 def test_memory_fraction_keeps_its_sign():
