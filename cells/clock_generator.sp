@@ -5,8 +5,13 @@ xclock_p clock_n CLK VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.
 xclock_n clock_n CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; fast fall, it closes the event latch
 xsample_p SMP clock_n VDDD VDDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 45 fF of sampling switches with edges near 60 ps
 xsample_n SMP clock_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; matches the PMOS edge
-xlogic_p CLKL clock_n VDDD VDDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak, so CLKL rises 0.2 ns after the latch closes at ff
-xlogic_n CLKL clock_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; falling edge is not timed
+xlogic_p logic_slow clock_n VDDD VDDD sg13_lv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, so CLKL rises 0.2 ns after the latch closes at ff
+xlogic_n logic_slow clock_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; falling edge is not timed
+* The slow edge is squared up twice: at 360 ps it once crossed the logic's threshold twice and clocked the code twice.
+xlogic_b_p logic_b logic_slow VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter pair
+xlogic_b_n logic_b logic_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclkl_p CLKL logic_b VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 60 ps edge into the logic's clock input
+xclkl_n CLKL logic_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * EVENT LATCH
 * The update node holds EVT on its gate load while CLK is high, so EVT may change once CLKL has risen.

@@ -117,8 +117,8 @@ XCS1 TOP SAMPLE dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the
 XCS2 TOP SAMPLE dac_unit64
 XMSIN SAMPLE TRACK VIN VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ VIN spans 0.1 to 1.1 V; long channel keeps mid-range on at ss_cold
 XMSIP SAMPLE TRACK_B VIN VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.5 kOhm at mid-range and ss_cold, input pole above 300 MHz
-XMSCN SAMPLE UPDATE VCM VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ parks C_S on VCM in the update
-XMSCP SAMPLE UPDATE_B VCM VDDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSCN SAMPLE UPDATE VCM VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ parks C_S on VCM to 0.03 % within the update at ss_cold; its error scales with VIN - VCM
+XMSCP SAMPLE UPDATE_B VCM VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * BINARY DAC
 XC6 TOP BOT6 dac_unit64

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, and rows 16 and 17 from the first circuit.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, and rows 16 to 18 from the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 1
      - The ramp budget omitted the pre-amplifier's group delay: 5.3 ns of lag gave 0.42 LSB each way on the 4 LSB per clock ramp.
      - high
-     - The sampling instant is the end of sampling less tau_d, the group delay at tt (3.2 ns), used by every bench and the model. Poles at 80 MHz or more keep the corner spread near 1 ns.
+     - The sampling instant is the end of sampling less tau_d, the group delay at tt (3.5 ns), used by every bench and the model. Poles at 80 MHz or more keep the corner spread near 1 ns.
      - tran at every corner; the gain bench prints group_delay_ns
    * - 2
      - The C_H2 exchange cancelled only C_H1, so the parasitic of VRES kept 8 % of the old residue.
      - high
-     - C_H1 + C_p = C_H2. With the parasitic measured at 63 units, C_H2 is 104 units and C_H1 41 units.
+     - C_H1 + C_p = C_H2. With the parasitic measured at about 65 units, C_H2 is 105 units and C_H1 40 units; m is -0.8 % at tt, -0.4 % at ss_cold, 0.85 % at ss and 0.71 % at ff.
      - memory bench at every corner (memory_pct); tran
    * - 3
      - C_p pulled G_S to 0.23, so the pre-amplifier needed a gain above 4.4, and the quantizer's top-plate parasitic made alpha 1.06.
@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 9
      - A 5 fF ripple budget contradicted a 16 um wide A1 input.
      - medium
-     - A1 is 10 um by 1.6 um (5.75 fF of gate-drain capacitance); the budget is 6.5 fF after row 13.
+     - A1 is 8 um by 2 um (4.6 fF of gate-drain capacitance, 5.5 fF of coupling from VRES to ripple-carrying nodes at tt); the budget is 6.5 fF after row 13.
      - psr at every corner
    * - 10
      - A2's output common mode cannot stay within 0.75 to 0.95 V over the supply range.
@@ -97,3 +97,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - high
      - 0.5 um devices for every switch that passes a level near VCM.
      - memory and tran at ss_cold
+   * - 18
+     - Gate tunnelling of the switches that are on during tracking drives current into the hold node: VRES drifted by 0.24 mV/us in the ripple bench at ff, about 270 pA, and an operating point gave 240 pA at ff and -40 C and 21 pA at tt. The budget of 20 pA at 85 C counted junctions only.
+     - medium
+     - None yet. The ripple bench takes its G_S step about the drift's trend; the fix (smaller NMOS halves on VRES, or a lower gate level) is not made yet.
+     - psr at every corner (hold_gain); listed in signoff/pending
