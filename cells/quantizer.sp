@@ -174,8 +174,17 @@ Mout0_p Q0 stored0 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88
 Mout0_n Q0 stored0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ output wire and one gate
 
 * READY
-Mready_p RDY load_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow rise, RDY after the Q outputs
-Mready_n RDY load_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ output wire and one gate
+* RDY rises with load and then holds itself high while SMP is high, so it falls only when the
+* next sampling ends. Falling with SMP's rise raced the logic's clock edge, which then saw no
+* finished conversion and took no step.
+Mready_b_pl ready_b_up load VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ AOI21: RDY_b = !(load | SMP & RDY)
+Mready_b_ps ready_b SMP ready_b_up VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+Mready_b_pr ready_b RDY ready_b_up VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+Mready_b_nl ready_b load VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+Mready_b_ns ready_b SMP ready_b_down VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked pair
+Mready_b_nr ready_b_down RDY VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow rise, RDY after the Q outputs
+Mready_n RDY ready_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ output wire and one gate
 
 * WIRE ESTIMATES
 Cwire_top_p top_p VSS 3f $ wire estimate, array to latch
