@@ -7,7 +7,7 @@ xsample_p SMP clock_n VDDD VDDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.
 xsample_n SMP clock_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; matches the PMOS edge
 xlogic_p logic_slow clock_n VDDD VDDD sg13_lv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, so CLKL rises 0.2 ns after the latch closes at ff
 xlogic_n logic_slow clock_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; falling edge is not timed
-* The slow edge is squared up twice: at 360 ps it once crossed the logic's threshold twice and clocked the code twice.
+* The slow edge is squared up twice, so the logic's clock input sees one clean crossing.
 xlogic_b_p logic_b logic_slow VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter pair
 xlogic_b_n logic_b logic_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclkl_p CLKL logic_b VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 60 ps edge into the logic's clock input

@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 2
      - The C_H2 exchange cancelled only C_H1, so the parasitic of VRES kept 8 % of the old residue.
      - high
-     - C_H1 + C_p = C_H2. With the parasitic measured at about 65 units, C_H2 is 105 units and C_H1 40 units; m is -0.8 % at tt, -0.4 % at ss_cold, 0.85 % at ss and 0.71 % at ff.
+     - C_H1 + C_p = C_H2. With the parasitic measured at about 65 units, C_H2 is 105 units and C_H1 40 units. m is -0.95 % at tt and 0.62 % at ff, but -1.8 % at ss and -3.2 % at ss_cold since the C_S park switch was widened; that miss is listed in signoff/pending.
      - memory bench at every corner (memory_pct); tran
    * - 3
      - C_p pulled G_S to 0.23, so the pre-amplifier needed a gain above 4.4, and the quantizer's top-plate parasitic made alpha 1.06.
@@ -80,7 +80,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 14
      - Q could change at the clock edge that registers it.
      - medium
-     - The quantizer registers Q and changes it only when a conversion completes, 29 to 35 ns into the clock at every corner; RDY falls with SMP. The logic's input constraint waits for the flow.
+     - The quantizer registers Q and changes it only when a conversion completes, 29 to 35 ns into the clock at every corner. RDY, which first fell with SMP's rise and raced the same edge, now stays high until the next sampling ends. The logic's input constraint waits for the flow.
      - rdy at every corner; flow constraints not built yet (listed in signoff/pending)
    * - 15
      - Lock was judged against the segment's own settled code, so a code stuck at 64 or settled on a wrong level passed.

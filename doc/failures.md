@@ -10,6 +10,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **Short-channel switches at mid-rail were almost off at ss_cold.** The VIN switch, the C_S park switch and the DAC bottoms' VCM gates used 0.13 um devices, whose threshold near 0.6 V left VRES creeping for 15 ns after each update. Fix: 0.5 um devices there.
 
+**The converter's gain was 9 % low at ss and ss_cold.** The 4 um park switch of C_S's bottom plate settled with a 1.7 ns time constant in a 3.5 ns update, so C_S kept a charge error proportional to VIN - VCM: 1.05 V converted to 113 instead of about 120, and the ramp error reached 56 LSB. Fix: a 16 um switch, 0.4 ns at ss_cold. It moved the hold node's memory at ss_cold from -0.4 % to -3.3 %, which is not re-centred yet.
+
 **The hold node kept 8 % of the old residue and G_S was 0.211.** The parasitic of VRES was 139 fF rather than the planned 100 fF, because the channels of the switches that are on during tracking add charge that follows the residue, and the top plate carried a further parasitic. Fix: C_H2 of 104 units and C_H1 of 41 units, which gave G_S = 0.2506 and m = 2.8 % at tt before this change and is measured at every corner by the memory bench.
 
 ## Simulation set-up
@@ -58,6 +60,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **alpha was 1.023 with 116 fixed units.** The top-plate parasitic was 9.4 units, not the 4.6 estimated. Fix: 111 fixed units, alpha 0.999.
 
+**RDY fell when SMP rose, racing the logic's clock edge.** Once the logic clock trailed SMP by a few hundred ps more, the logic saw RDY low at every edge, took no step in normal operation, and the ramp went untracked by 57 LSB at every corner. Fix: RDY holds itself high while SMP is high and falls when the next sampling ends.
+
 **RDY rose 25 ps before Q at ff.** Q rose through two series PMOS into its load. Fix: stronger output gates and a delay cell on RDY.
 
 ## Clock generator and logic
@@ -67,6 +71,8 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **The operating point failed at ss_cold with an always-on hysteresis PMOS in the pulse detector.** Fix: the hysteresis branch is gated by the input through a series PMOS.
 
 **The PHI1 width spread from 4.14 ns at ff to 7.45 ns at ss_cold.** The RC corners alone give 1.49 times, and the detector's slow edge at ss_cold added 1.3 ns. Fix: a PMOS-heavy detector that trips at a lower share of VDDD when slow, input-gated hysteresis, and PHI1E and PHI1 ended straight from the timer.
+
+**The code jumped 4 LSB for one clock now and then (ramp error 4.1 LSB at tt).** The logic's input bridge had a 10 mV band between its thresholds, and a time point inside it gave the logic an unknown clock, so 0 to X and X to 1 counted as two rising edges. Fix: equal thresholds at half of VDDD.
 
 **d_cosim's default delay of 1 ns put D after PHI1 at tt and ff.** Fix: `delay=100p` on the model.
 
