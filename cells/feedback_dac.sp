@@ -39,33 +39,33 @@ X2 TOP BOT dac_unit32
 * the NMOS pair when D is low; in tracking it rests on VCM. Widths follow the bit weight.
 .subckt dac_bit64 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
 XMIP DB D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of the code bit
-XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, one gate pair of load
 XMP1 UP DB VREFP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ stacked pair, twice the width of one switch for 64 units, 300 Ohm
-XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full VDDD overdrive at 0.1 V
-XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the pair, same width
 XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel for the lowest threshold at VCM
 XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its well must take VREFP
 .ends dac_bit64
 
 .subckt dac_bit16 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
 XMIP DB D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of the code bit
-XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, one gate pair of load
 XMP1 UP DB VREFP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair, twice the width of one switch for 16 units
-XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full VDDD overdrive at 0.1 V
-XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second of the pair, same width
 XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel for the lowest threshold at VCM
 XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ its well must take VREFP
 .ends dac_bit16
 
 .subckt dac_bit4 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
 XMIP DB D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ complement of the code bit
-XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIN DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, one gate pair of load
 XMP1 UP DB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair, twice the width of one switch for up to 8 units
-XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ full VDDD overdrive at 0.1 V
-XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second of the pair, same width
 XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel for the lowest threshold at VCM
 XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ its well must take VREFP
 .ends dac_bit4
@@ -73,7 +73,7 @@ XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28
 .subckt dac_dummy BOT VREFN VCM UPDATE TRACK TRACK_B VDDD VSS
 XMN2 BOT UPDATE VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ coded 0, so VREFN in every update
 XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel at VCM
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as the NMOS
 .ends dac_dummy
 
 * SWITCHES AT VCM
@@ -118,7 +118,7 @@ XCS2 TOP SAMPLE dac_unit64
 XMSIN SAMPLE TRACK VIN VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ VIN spans 0.1 to 1.1 V; long channel keeps mid-range on at ss_cold
 XMSIP SAMPLE TRACK_B VIN VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.5 kOhm at mid-range and ss_cold, input pole above 300 MHz
 XMSCN SAMPLE UPDATE VCM VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ parks C_S on VCM to 0.03 % within the update at ss_cold; its error scales with VIN - VCM
-XMSCP SAMPLE UPDATE_B VCM VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSCP SAMPLE UPDATE_B VCM VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ same as the NMOS
 
 * BINARY DAC
 XC6 TOP BOT6 dac_unit64
