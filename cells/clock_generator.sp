@@ -9,9 +9,9 @@ xlogic_p logic_slow clock_n VDDD VDDD sg13_lv_pmos w=0.3u l=0.6u as=0.102p ad=0.
 xlogic_n logic_slow clock_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; falling edge is not timed
 * The slow edge is squared up twice, so the logic's clock input sees one clean crossing.
 xlogic_b_p logic_b logic_slow VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum inverter pair
-xlogic_b_n logic_b logic_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlogic_b_n logic_b logic_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the PMOS
 xclkl_p CLKL logic_b VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 60 ps edge into the logic's clock input
-xclkl_n CLKL logic_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xclkl_n CLKL logic_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; half the PMOS
 
 * EVENT LATCH
 * The update node holds EVT on its gate load while CLK is high, so EVT may change once CLKL has risen.

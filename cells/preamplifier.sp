@@ -2,10 +2,10 @@
 
 * A1 INPUT PAIR
 XM1 O1N VRES T1 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 16 um2 for 1.4 mV pair sigma; 8 um wide keeps the gate-drain coupling to ripple near 4.6 fF
-XM2 O1P VCM T1 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 O1P VCM T1 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matched half of XM1
 XT1 T1 VBN VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=5 $ five tail units
 XR1 VDDA O1N VSS rppd w=1u l=72u $ gain of 2 with gm of XM1
-XR2 VDDA O1P VSS rppd w=1u l=72u
+XR2 VDDA O1P VSS rppd w=1u l=72u $ matched load
 
 * A2 INPUT PAIR
 XM3 VQN O1P T2 VSS sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ code 0 width, gm/Id near 9
