@@ -6,7 +6,10 @@ JOBS ?= $(shell nproc)
 RTL := rtl/conversion_control.sv rtl/conversion_control_cosim.sv
 LOGIC := build/rtl/conversion_control.vvp
 
-.PHONY: all rtl tran psr gain memory unit test signoff gds lvs model-sndr datasheet clean
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+
+.PHONY: all rtl tran psr gain memory unit test signoff gds lvs layout-png model-sndr datasheet clean
 
 all: rtl
 
@@ -41,8 +44,18 @@ signoff: rtl
 
 test: unit signoff
 
+# LAYOUT
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/quantizer.py
+
+lvs: gds
+	signoff extract signoff/quantizer.toml quantizer
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py build/gds/quantizer.gds doc/quantizer_layout.png
+
 # NOT BUILT YET
-gds lvs model-sndr datasheet:
+model-sndr datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

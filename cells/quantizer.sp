@@ -40,6 +40,8 @@ Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p 
 Mtail source clock_latch VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow tail, integration gain for the offset
 Minput_p fall_p top_p source VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2, 2.8 mV offset sigma from the pair
 Minput_n fall_n top_n source VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2, 2.8 mV offset sigma from the pair
+Minput_dummy_p source VSS source VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ end dummy of the drawn pair, as wide as one half
+Minput_dummy_n source VSS source VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ end dummy of the drawn pair, as wide as one half
 Mreset_p fall_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 Mreset_n fall_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 
@@ -186,13 +188,6 @@ Mready_b_nr ready_b_down RDY VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p
 Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow rise, RDY after the Q outputs
 Mready_n RDY ready_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ output wire and one gate
 
-* WIRE ESTIMATES
-Cwire_top_p top_p VSS 3f $ wire estimate, array to latch
-Cwire_top_n top_n VSS 3f $ wire estimate, array to latch
-Cwire_clock clock_latch VSS 3f $ wire estimate, latch clock
-Cwire_convert convert VSS 3f $ wire estimate, precharge across the logic
-Cwire_refp VREFP VSS 20f $ wire estimate, reference rail along the drivers
-Cwire_refn VREFN VSS 20f $ wire estimate, reference rail along the drivers
 .ends quantizer
 
 .subckt quantizer_array TOP BOTTOM3 BOTTOM2 BOTTOM1 BOTTOM_HALF VSS
@@ -204,6 +199,9 @@ Xhalf TOP BOTTOM_HALF cap_cmim w=1.15u l=1.15u
 * Fixed part: 128 units less the 8 switched units and about 9 units of top-plate
 * parasitic (latch inputs, switch junctions, wire), which sets alpha = 1
 Xfixed TOP VSS cap_cmim w=1.15u l=1.15u m=111
+
+* Ring of dummy units around the drawn array, both plates on VSS
+Xdummy VSS VSS cap_cmim w=1.15u l=1.15u m=52
 .ends quantizer_array
 
 .subckt quantizer_two TOP BOTTOM
