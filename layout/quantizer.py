@@ -320,66 +320,60 @@ def build_array():
 
 # SAR LOGIC, OUTPUT REGISTER AND RDY
 LOGIC = [
-    ("p", "sample_b_p", 0.6, 0.13, "sample_b", "SMP", "VDDD"),
-    ("n", "sample_b_n", 0.3, 0.13, "sample_b", "SMP", "VSS"),
-    ("exit", "SMP", "down"),
-    ("p", "clear_p", 0.3, 0.13, "clear", "sample_b", "VDDD"),
-    ("n", "clear_n", 0.15, 0.13, "clear", "sample_b", "VSS"),
-    ("p", "convert_p", 0.3, 0.13, "convert", "clear", "VDDD"),
-    ("n", "convert_n", 0.15, 0.13, "convert", "clear", "VSS"),
-    ("exit", "sample_b", "up"),
-    ("exit", "clear", "up"),
-    ("exit", "convert", "up"),
-    ("p", "idle_p1", 0.3, 0.13, "idle_stack", "rise_p", "VDDD"),
-    ("p", "idle_p2", 0.3, 0.13, "idle", "rise_n", "idle_stack"),
-    ("n", "idle_np", 0.15, 0.13, "idle", "rise_p", "VSS"),
-    ("n", "idle_nn", 0.15, 0.13, "idle", "rise_n", "VSS"),
-    ("p", "decided_p", 0.3, 0.13, "decided", "idle", "VDDD"),
-    ("n", "decided_n", 0.15, 0.13, "decided", "idle", "VSS"),
-    ("exit", "rise_p", "up"),
-    ("exit", "rise_n", "up"),
-    ("p", "clock_b_pc", 0.6, 0.13, "clock_latch_b", "convert", "VDDD"),
-    ("p", "clock_b_pi", 0.6, 0.13, "clock_stack_p", "idle", "VDDD"),
-    ("p", "clock_b_pa", 0.6, 0.13, "clock_latch_b", "armed0", "clock_stack_p"),
-    ("n", "clock_b_nc", 0.3, 0.13, "clock_latch_b", "convert", "clock_stack_n"),
-    ("n", "clock_b_ni", 0.3, 0.4, "clock_stack_n", "idle", "VSS"),
-    ("n", "clock_b_na", 0.3, 0.13, "clock_stack_n", "armed0", "VSS"),
-    ("p", "clock_p", 1, 0.13, "clock_latch", "clock_latch_b", "VDDD"),
-    ("n", "clock_n", 1, 0.13, "clock_latch", "clock_latch_b", "VSS"),
-    ("exit", "clock_latch", "up"),
-    ("exit", "clock_latch_b", "up"),
-    ("p", "bit3_p_pre", 0.15, 0.13, "bit3_p_b", "convert", "VDDD"),
-    ("p", "bit3_p_keep", 0.15, 0.13, "bit3_p_b", "bit3_n_b", "VDDD"),
-    ("n", "bit3_p_rise", 0.3, 0.13, "bit3_p_b", "rise_p", "bit3_p_stack"),
-    ("n", "bit3_p_lock", 0.3, 0.13, "bit3_p_stack", "bit3_n_b", "VSS"),
-    ("p", "bit3_n_pre", 0.15, 0.13, "bit3_n_b", "convert", "VDDD"),
-    ("p", "bit3_n_keep", 0.15, 0.13, "bit3_n_b", "bit3_p_b", "VDDD"),
-    ("n", "bit3_n_rise", 0.3, 0.13, "bit3_n_b", "rise_n", "bit3_n_stack"),
-    ("n", "bit3_n_lock", 0.3, 0.13, "bit3_n_stack", "bit3_p_b", "VSS"),
-    ("exit", "bit3_n_b", "up"),
-    ("exit", "bit3_p_b", "up"),
-    ("p", "arm2_p", 0.3, 0.13, "arm2_stack1", "bit3_p_b", "VDDD"),
-    ("p", "arm2_n", 0.3, 0.13, "arm2_stack1", "bit3_n_b", "VDDD"),
-    ("p", "arm2_clock", 0.3, 0.13, "arm2_stack2", "clock_latch", "arm2_stack1"),
-    ("p", "arm2_idle", 0.3, 0.13, "armed2", "decided", "arm2_stack2"),
-    ("n", "arm2_clear", 0.15, 0.13, "armed2", "clear", "VSS"),
-    ("p", "bit2_p_pre", 0.15, 0.13, "bit2_p_b", "convert", "VDDD"),
-    ("p", "bit2_p_keep", 0.15, 0.13, "bit2_p_b", "bit2_n_b", "VDDD"),
-    ("n", "bit2_p_rise", 0.3, 0.13, "bit2_p_b", "rise_p", "bit2_p_stack1"),
-    ("n", "bit2_p_arm", 0.3, 0.13, "bit2_p_stack1", "armed2", "bit2_p_stack2"),
-    ("n", "bit2_p_lock", 0.3, 0.13, "bit2_p_stack2", "bit2_n_b", "VSS"),
-    ("p", "bit2_n_pre", 0.15, 0.13, "bit2_n_b", "convert", "VDDD"),
-    ("p", "bit2_n_keep", 0.15, 0.13, "bit2_n_b", "bit2_p_b", "VDDD"),
-    ("n", "bit2_n_rise", 0.3, 0.13, "bit2_n_b", "rise_n", "bit2_n_stack1"),
-    ("n", "bit2_n_arm", 0.3, 0.13, "bit2_n_stack1", "armed2", "bit2_n_stack2"),
-    ("n", "bit2_n_lock", 0.3, 0.13, "bit2_n_stack2", "bit2_p_b", "VSS"),
-    ("exit", "bit2_n_b", "up"),
-    ("exit", "bit2_p_b", "up"),
+    ("p", "ready_b_pl", 0.6, 0.13, "ready_b_up", "load", "VDDD"),
+    ("p", "ready_b_ps", 0.6, 0.13, "ready_b", "SMP", "ready_b_up"),
+    ("p", "ready_b_pr", 0.6, 0.13, "ready_b", "RDY", "ready_b_up"),
+    ("n", "ready_b_nl", 0.15, 0.13, "ready_b", "load", "VSS"),
+    ("n", "ready_b_ns", 0.3, 0.13, "ready_b", "SMP", "ready_b_down"),
+    ("n", "ready_b_nr", 0.3, 0.13, "ready_b_down", "RDY", "VSS"),
+    ("p", "ready_p", 0.3, 0.8, "RDY", "ready_b", "VDDD"),
+    ("n", "ready_n", 0.15, 0.13, "RDY", "ready_b", "VSS"),
+    ("exit", "RDY", "down"),
+    ("n", "pass3_n", 0.3, 0.13, "stored3", "load", "bottom3_p"),
+    ("p", "pass3_p", 0.3, 0.13, "stored3", "load_b", "bottom3_p"),
+    ("p", "out3_p", 0.6, 0.13, "Q3", "stored3", "VDDD"),
+    ("n", "out3_n", 0.3, 0.13, "Q3", "stored3", "VSS"),
+    ("exit", "Q3", "down"),
+    ("exit", "bottom3_p", "up"),
+    ("n", "pass2_n", 0.3, 0.13, "stored2", "load", "bottom2_p"),
+    ("p", "pass2_p", 0.3, 0.13, "stored2", "load_b", "bottom2_p"),
+    ("p", "out2_p", 0.6, 0.13, "Q2", "stored2", "VDDD"),
+    ("n", "out2_n", 0.3, 0.13, "Q2", "stored2", "VSS"),
+    ("exit", "Q2", "down"),
+    ("exit", "bottom2_p", "up"),
+    ("n", "pass1_n", 0.3, 0.13, "stored1", "load", "bottom1_p"),
+    ("p", "pass1_p", 0.3, 0.13, "stored1", "load_b", "bottom1_p"),
+    ("p", "out1_p", 0.6, 0.13, "Q1", "stored1", "VDDD"),
+    ("n", "out1_n", 0.3, 0.13, "Q1", "stored1", "VSS"),
+    ("exit", "Q1", "down"),
+    ("exit", "bottom1_p", "up"),
+    ("p", "load_b_p", 0.3, 0.13, "load_b", "load", "VDDD"),
+    ("n", "load_b_n", 0.15, 0.13, "load_b", "load", "VSS"),
+    ("p", "load_ps", 0.6, 0.13, "load_stack", "SMP", "VDDD"),
+    ("p", "load_pd", 0.6, 0.13, "load", "done_b", "load_stack"),
+    ("n", "load_ns", 0.3, 0.13, "load", "SMP", "VSS"),
+    ("n", "load_nd", 0.15, 0.13, "load", "done_b", "VSS"),
+    ("p", "done_pa", 0.3, 0.13, "done_b", "armed0", "VDDD"),
+    ("p", "done_pd", 0.3, 0.13, "done_b", "decided", "VDDD"),
+    ("n", "done_na", 0.3, 0.13, "done_b", "armed0", "done_stack"),
+    ("n", "done_nd", 0.3, 0.13, "done_stack", "decided", "VSS"),
+    ("n", "pass0_n", 0.3, 0.13, "stored0", "load", "rise_n"),
+    ("p", "pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"),
+    ("p", "out0_p", 0.6, 0.13, "Q0", "stored0", "VDDD"),
+    ("n", "out0_n", 0.3, 0.13, "Q0", "stored0", "VSS"),
+    ("exit", "Q0", "down"),
+    ("p", "arm0_p", 0.3, 0.13, "arm0_stack1", "bit1_p_b", "VDDD"),
+    ("p", "arm0_n", 0.3, 0.13, "arm0_stack1", "bit1_n_b", "VDDD"),
+    ("p", "arm0_clock", 0.3, 0.13, "arm0_stack2", "clock_latch", "arm0_stack1"),
+    ("p", "arm0_idle", 0.3, 0.13, "armed0", "decided", "arm0_stack2"),
+    ("n", "arm0_clear", 0.15, 0.13, "armed0", "clear", "VSS"),
     ("p", "arm1_p", 0.3, 0.13, "arm1_stack1", "bit2_p_b", "VDDD"),
     ("p", "arm1_n", 0.3, 0.13, "arm1_stack1", "bit2_n_b", "VDDD"),
     ("p", "arm1_clock", 0.3, 0.13, "arm1_stack2", "clock_latch", "arm1_stack1"),
     ("p", "arm1_idle", 0.3, 0.13, "armed1", "decided", "arm1_stack2"),
     ("n", "arm1_clear", 0.15, 0.13, "armed1", "clear", "VSS"),
+    ("exit", "bit1_n_b", "up"),
+    ("exit", "bit1_p_b", "up"),
     ("p", "bit1_p_pre", 0.15, 0.13, "bit1_p_b", "convert", "VDDD"),
     ("p", "bit1_p_keep", 0.15, 0.13, "bit1_p_b", "bit1_n_b", "VDDD"),
     ("n", "bit1_p_rise", 0.3, 0.13, "bit1_p_b", "rise_p", "bit1_p_stack1"),
@@ -390,67 +384,71 @@ LOGIC = [
     ("n", "bit1_n_rise", 0.3, 0.13, "bit1_n_b", "rise_n", "bit1_n_stack1"),
     ("n", "bit1_n_arm", 0.3, 0.13, "bit1_n_stack1", "armed1", "bit1_n_stack2"),
     ("n", "bit1_n_lock", 0.3, 0.13, "bit1_n_stack2", "bit1_p_b", "VSS"),
-    ("exit", "bit1_n_b", "up"),
-    ("exit", "bit1_p_b", "up"),
-    ("p", "arm0_p", 0.3, 0.13, "arm0_stack1", "bit1_p_b", "VDDD"),
-    ("p", "arm0_n", 0.3, 0.13, "arm0_stack1", "bit1_n_b", "VDDD"),
-    ("p", "arm0_clock", 0.3, 0.13, "arm0_stack2", "clock_latch", "arm0_stack1"),
-    ("p", "arm0_idle", 0.3, 0.13, "armed0", "decided", "arm0_stack2"),
-    ("n", "arm0_clear", 0.15, 0.13, "armed0", "clear", "VSS"),
-    ("p", "done_pa", 0.3, 0.13, "done_b", "armed0", "VDDD"),
-    ("p", "done_pd", 0.3, 0.13, "done_b", "decided", "VDDD"),
-    ("n", "done_na", 0.3, 0.13, "done_b", "armed0", "done_stack"),
-    ("n", "done_nd", 0.3, 0.13, "done_stack", "decided", "VSS"),
-    ("p", "load_ps", 0.6, 0.13, "load_stack", "SMP", "VDDD"),
-    ("p", "load_pd", 0.6, 0.13, "load", "done_b", "load_stack"),
-    ("n", "load_ns", 0.3, 0.13, "load", "SMP", "VSS"),
-    ("n", "load_nd", 0.15, 0.13, "load", "done_b", "VSS"),
-    ("p", "load_b_p", 0.3, 0.13, "load_b", "load", "VDDD"),
-    ("n", "load_b_n", 0.15, 0.13, "load_b", "load", "VSS"),
-    ("exit", "bottom3_p", "up"),
-    ("exit", "bottom2_p", "up"),
-    ("exit", "bottom1_p", "up"),
-    ("n", "pass3_n", 0.3, 0.13, "stored3", "load", "bottom3_p"),
-    ("p", "pass3_p", 0.3, 0.13, "stored3", "load_b", "bottom3_p"),
-    ("p", "out3_p", 0.6, 0.13, "Q3", "stored3", "VDDD"),
-    ("n", "out3_n", 0.3, 0.13, "Q3", "stored3", "VSS"),
-    ("exit", "Q3", "down"),
-    ("n", "pass2_n", 0.3, 0.13, "stored2", "load", "bottom2_p"),
-    ("p", "pass2_p", 0.3, 0.13, "stored2", "load_b", "bottom2_p"),
-    ("p", "out2_p", 0.6, 0.13, "Q2", "stored2", "VDDD"),
-    ("n", "out2_n", 0.3, 0.13, "Q2", "stored2", "VSS"),
-    ("exit", "Q2", "down"),
-    ("n", "pass1_n", 0.3, 0.13, "stored1", "load", "bottom1_p"),
-    ("p", "pass1_p", 0.3, 0.13, "stored1", "load_b", "bottom1_p"),
-    ("p", "out1_p", 0.6, 0.13, "Q1", "stored1", "VDDD"),
-    ("n", "out1_n", 0.3, 0.13, "Q1", "stored1", "VSS"),
-    ("exit", "Q1", "down"),
-    ("n", "pass0_n", 0.3, 0.13, "stored0", "load", "rise_n"),
-    ("p", "pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"),
-    ("p", "out0_p", 0.6, 0.13, "Q0", "stored0", "VDDD"),
-    ("n", "out0_n", 0.3, 0.13, "Q0", "stored0", "VSS"),
-    ("exit", "Q0", "down"),
-    ("p", "ready_b_pl", 0.6, 0.13, "ready_b_up", "load", "VDDD"),
-    ("p", "ready_b_ps", 0.6, 0.13, "ready_b", "SMP", "ready_b_up"),
-    ("p", "ready_b_pr", 0.6, 0.13, "ready_b", "RDY", "ready_b_up"),
-    ("n", "ready_b_nl", 0.15, 0.13, "ready_b", "load", "VSS"),
-    ("n", "ready_b_ns", 0.3, 0.13, "ready_b", "SMP", "ready_b_down"),
-    ("n", "ready_b_nr", 0.3, 0.13, "ready_b_down", "RDY", "VSS"),
-    ("p", "ready_p", 0.3, 0.8, "RDY", "ready_b", "VDDD"),
-    ("n", "ready_n", 0.15, 0.13, "RDY", "ready_b", "VSS"),
-    ("exit", "RDY", "down"),
+    ("p", "arm2_p", 0.3, 0.13, "arm2_stack1", "bit3_p_b", "VDDD"),
+    ("p", "arm2_n", 0.3, 0.13, "arm2_stack1", "bit3_n_b", "VDDD"),
+    ("p", "arm2_clock", 0.3, 0.13, "arm2_stack2", "clock_latch", "arm2_stack1"),
+    ("p", "arm2_idle", 0.3, 0.13, "armed2", "decided", "arm2_stack2"),
+    ("n", "arm2_clear", 0.15, 0.13, "armed2", "clear", "VSS"),
+    ("exit", "rise_p", "up"),
+    ("exit", "clock_latch", "up"),
+    ("exit", "clock_latch_b", "up"),
+    ("exit", "rise_n", "up"),
+    ("exit", "bit2_n_b", "up"),
+    ("exit", "bit2_p_b", "up"),
+    ("p", "bit2_p_pre", 0.15, 0.13, "bit2_p_b", "convert", "VDDD"),
+    ("p", "bit2_p_keep", 0.15, 0.13, "bit2_p_b", "bit2_n_b", "VDDD"),
+    ("n", "bit2_p_rise", 0.3, 0.13, "bit2_p_b", "rise_p", "bit2_p_stack1"),
+    ("n", "bit2_p_arm", 0.3, 0.13, "bit2_p_stack1", "armed2", "bit2_p_stack2"),
+    ("n", "bit2_p_lock", 0.3, 0.13, "bit2_p_stack2", "bit2_n_b", "VSS"),
+    ("p", "bit2_n_pre", 0.15, 0.13, "bit2_n_b", "convert", "VDDD"),
+    ("p", "bit2_n_keep", 0.15, 0.13, "bit2_n_b", "bit2_p_b", "VDDD"),
+    ("n", "bit2_n_rise", 0.3, 0.13, "bit2_n_b", "rise_n", "bit2_n_stack1"),
+    ("n", "bit2_n_arm", 0.3, 0.13, "bit2_n_stack1", "armed2", "bit2_n_stack2"),
+    ("n", "bit2_n_lock", 0.3, 0.13, "bit2_n_stack2", "bit2_p_b", "VSS"),
+    ("p", "bit3_p_pre", 0.15, 0.13, "bit3_p_b", "convert", "VDDD"),
+    ("p", "bit3_p_keep", 0.15, 0.13, "bit3_p_b", "bit3_n_b", "VDDD"),
+    ("n", "bit3_p_rise", 0.3, 0.13, "bit3_p_b", "rise_p", "bit3_p_stack"),
+    ("n", "bit3_p_lock", 0.3, 0.13, "bit3_p_stack", "bit3_n_b", "VSS"),
+    ("p", "bit3_n_pre", 0.15, 0.13, "bit3_n_b", "convert", "VDDD"),
+    ("p", "bit3_n_keep", 0.15, 0.13, "bit3_n_b", "bit3_p_b", "VDDD"),
+    ("n", "bit3_n_rise", 0.3, 0.13, "bit3_n_b", "rise_n", "bit3_n_stack"),
+    ("n", "bit3_n_lock", 0.3, 0.13, "bit3_n_stack", "bit3_p_b", "VSS"),
+    ("exit", "bit3_n_b", "up"),
+    ("exit", "bit3_p_b", "up"),
+    ("p", "clock_b_pc", 0.6, 0.13, "clock_latch_b", "convert", "VDDD"),
+    ("p", "clock_b_pi", 0.6, 0.13, "clock_stack_p", "idle", "VDDD"),
+    ("p", "clock_b_pa", 0.6, 0.13, "clock_latch_b", "armed0", "clock_stack_p"),
+    ("n", "clock_b_nc", 0.3, 0.13, "clock_latch_b", "convert", "clock_stack_n"),
+    ("n", "clock_b_ni", 0.3, 0.4, "clock_stack_n", "idle", "VSS"),
+    ("n", "clock_b_na", 0.3, 0.13, "clock_stack_n", "armed0", "VSS"),
+    ("p", "clock_p", 1, 0.13, "clock_latch", "clock_latch_b", "VDDD"),
+    ("n", "clock_n", 1, 0.13, "clock_latch", "clock_latch_b", "VSS"),
+    ("p", "idle_p1", 0.3, 0.13, "idle_stack", "rise_p", "VDDD"),
+    ("p", "idle_p2", 0.3, 0.13, "idle", "rise_n", "idle_stack"),
+    ("n", "idle_np", 0.15, 0.13, "idle", "rise_p", "VSS"),
+    ("n", "idle_nn", 0.15, 0.13, "idle", "rise_n", "VSS"),
+    ("p", "decided_p", 0.3, 0.13, "decided", "idle", "VDDD"),
+    ("n", "decided_n", 0.15, 0.13, "decided", "idle", "VSS"),
+    ("p", "sample_b_p", 0.6, 0.13, "sample_b", "SMP", "VDDD"),
+    ("n", "sample_b_n", 0.3, 0.13, "sample_b", "SMP", "VSS"),
+    ("p", "clear_p", 0.3, 0.13, "clear", "sample_b", "VDDD"),
+    ("n", "clear_n", 0.15, 0.13, "clear", "sample_b", "VSS"),
+    ("p", "convert_p", 0.3, 0.13, "convert", "clear", "VDDD"),
+    ("n", "convert_n", 0.15, 0.13, "convert", "clear", "VSS"),
+    ("exit", "SMP", "down"),
+    ("exit", "sample_b", "up"),
+    ("exit", "clear", "up"),
+    ("exit", "convert", "up"),
 ]
 LOGIC_TRACKS = [
-    "SMP", "sample_b", "clear", "convert", "idle_stack", "idle", "decided", "rise_p", "rise_n",
-    "clock_stack_p", "clock_stack_n", "clock_latch_b", "clock_latch", "armed0",
-    "bit3_p_stack", "bit3_n_stack", "bit3_p_b", "bit3_n_b",
-    "arm2_stack1", "arm2_stack2", "armed2", "bit2_p_stack1", "bit2_p_stack2", "bit2_n_stack1", "bit2_n_stack2",
-    "bit2_p_b", "bit2_n_b",
-    "arm1_stack1", "arm1_stack2", "armed1", "bit1_p_stack1", "bit1_p_stack2", "bit1_n_stack1", "bit1_n_stack2",
-    "bit1_p_b", "bit1_n_b",
-    "arm0_stack1", "arm0_stack2", "done_b", "done_stack", "load_stack", "load", "load_b",
-    "bottom3_p", "bottom2_p", "bottom1_p", "stored3", "stored2", "stored1", "stored0",
-    "Q3", "Q2", "Q1", "Q0", "ready_b_up", "ready_b", "ready_b_down", "RDY",
+    "SMP", "ready_b_down", "load", "ready_b_up", "load_b", "ready_b", "RDY", "stored3",
+    "stored2", "stored1", "Q3", "Q2", "Q1", "bottom3_p", "load_stack", "bottom2_p",
+    "done_stack", "bottom1_p", "stored0", "done_b", "Q0", "decided", "arm0_stack1", "armed0",
+    "arm0_stack2", "clock_latch", "arm1_stack1", "armed1", "arm1_stack2", "clear", "bit1_p_stack1", "bit1_p_b",
+    "bit1_p_stack2", "bit1_n_b", "bit1_n_stack1", "rise_p", "bit1_n_stack2", "convert", "arm2_stack1", "armed2",
+    "arm2_stack2", "rise_n", "bit2_p_stack1", "bit2_p_b", "bit2_p_stack2", "bit2_n_b", "bit2_n_stack1", "clock_latch_b",
+    "bit2_n_stack2", "bit3_p_b", "bit3_p_stack", "bit3_n_b", "bit3_n_stack", "idle", "clock_stack_p", "sample_b",
+    "clock_stack_n", "idle_stack",
 ]
 
 # BOTTOM-PLATE DRIVERS
@@ -581,14 +579,15 @@ def block_verticals(block, x, y):
 P_X = 16.0
 AXIS = P_X + array_ports["top"][0] + 22.0
 N_X = 2 * AXIS - P_X
-CHANNEL = ["VREFP", "VREFN", "middle", "bit1_n_b", "bit2_n_b", "bit3_n_b", "bottom1_p", "bottom2_p", "bottom3_p",
-           "sample_b", "clear", "convert", "clock_latch", "clock_latch_b", "rise_p", "rise_n",
+CHANNEL = ["VREFP", "bit1_n_b", "VREFN", "bit2_n_b", "middle", "bit3_n_b", "bottom1_p", "bottom2_p", "bottom3_p",
+           "sample_b", "rise_p", "clear", "clock_latch", "convert", "clock_latch_b", "rise_n",
            "bit3_p_b", "bit2_p_b", "bit1_p_b"]
+CHANNEL_PITCH = 1.0       # leaves the long switching nets an empty gap to their neighbours
 
 logic_x, logic_y = grid(AXIS - logic.width / 2), -logic.bottom
 channel_base = logic_y + logic.top + 0.8
-channel = {net: channel_base + index * 0.6 for index, net in enumerate(CHANNEL)}
-driver_base = channel_base + len(CHANNEL) * 0.6 + 0.6
+channel = {net: channel_base + index * CHANNEL_PITCH for index, net in enumerate(CHANNEL)}
+driver_base = channel_base + len(CHANNEL) * CHANNEL_PITCH + 0.6
 drivers_p_x = P_X + EDGE["half"] - drivers_p.exit("VREFN", "up")
 drivers_p_y = driver_base - drivers_p.bottom
 drivers_n_x = N_X - EDGE["bit3"] - drivers_n.exit("bottom3_n", "up")
@@ -597,7 +596,7 @@ array_y = grid(max(drivers_p_y + drivers_p.top, drivers_n_y + drivers_n.top) + 9
 plate_y = array_y + array_ports["top"][1]
 latch_x, latch_y = grid(AXIS - latch.width / 2), plate_y - 2.0 - latch.top
 switches_x, switches_y = grid(AXIS - switches.width / 2), plate_y + 2.0 - switches.bottom
-placed = [(logic, logic_x, logic_y), (drivers_p, drivers_p_x, drivers_p_y), (drivers_n, drivers_n_x, drivers_n_y),
+placed = [(drivers_p, drivers_p_x, drivers_p_y), (drivers_n, drivers_n_x, drivers_n_y),
           (latch, latch_x, latch_y), (switches, switches_x, switches_y)]
 for block, x, y in placed:
     place(top, block.cell, x, y)
@@ -639,15 +638,30 @@ for index, (high, low) in enumerate((("middle", "VREFP"), ("middle", "VREFN"))):
         ends.setdefault(net, []).append((x, y))
 
 # CHANNEL BETWEEN THE LOGIC AND THE BLOCKS ABOVE
+# The logic is nudged sideways until none of its exits lies under the exit of another net
+# whose track is lower, where the two Metal4 stubs would overlap.
 stubs = {net: [] for net in CHANNEL}
 for block, x, y in placed:
     for (net, direction), spots in block.exits.items():
-        edge = y + block.bottom if block is not logic else y + block.top
-        if net in stubs and (direction == "up") == (block is logic):
-            stubs[net] += [(x + spot, edge) for spot in spots]
+        if net in stubs and direction == "down":
+            stubs[net] += [(x + spot, y + block.bottom) for spot in spots]
 for net, points in ends.items():
     stubs[net] += points
 stubs["middle"].append((middle_x, middle_y))
+exits = [(net, spot) for (net, direction), spots in logic.exits.items() if direction == "up" for spot in spots]
+
+
+def clear_of(shift):
+    return not any(other != net and channel[other] < channel[net] and abs(logic_x + shift + spot - x) < 0.6
+                   for net, spot in exits for other, points in stubs.items() for x, _ in points)
+
+
+shift = next(step * sign * 0.3 for step in range(20) for sign in (1, -1) if clear_of(step * sign * 0.3))
+logic_x = grid(logic_x + shift)
+place(top, logic.cell, logic_x, logic_y)
+block_verticals(logic, logic_x, logic_y)
+for net, spot in exits:
+    stubs[net].append((logic_x + spot, logic_y + logic.top))
 for net, points in stubs.items():
     y = channel[net]
     for x, edge in points:
@@ -667,15 +681,16 @@ for sign, array_x, net in ((1, P_X, "top_p"), (-1, N_X, "top_n")):
     box(top, "M5", array_x + sign * (array_ports["top"][0] - 2.1), plate_y - 0.4, far - sign * 0.6, plate_y + 0.4)
 
 # SUPPLIES
-# VSS is on Metal5 and VDDA on TopMetal1, so the two networks cross freely.
-right_spine = drivers_n_x + drivers_n.width + 1.0
-spines = {"VSS": (3.0, right_spine), "VDDA": (0.0, right_spine + 2.5)}
+# VSS is on Metal5 and VDDA on TopMetal1, so the two networks cross freely. The spines stand
+# outside the logic, clear of the Metal5 tracks of the channel.
+left_spine, right_spine = logic_x - 3.0, logic_x + logic.width + 2.0
+spines = {"VSS": (left_spine, right_spine), "VDDA": (left_spine - 3.0, right_spine + 2.5)}
 for x in spines["VSS"]:
     box(top, "M5", x, 0, x + 1.0, array_y - 6.0)
 for x in spines["VDDA"]:
     box(top, "TM1", x, 0, x + 1.7, strap_low + 1.7)
-box(top, "TM1", 0, strap_low, spines["VDDA"][1] + 1.7, strap_low + 1.7)
-horizontal("M5", 3.0, P_X - RING - 1.25, array_y - RING - 1.6, 0.6)
+box(top, "TM1", spines["VDDA"][0], strap_low, spines["VDDA"][1] + 1.7, strap_low + 1.7)
+horizontal("M5", left_spine, P_X - RING - 1.25, array_y - RING - 1.6, 0.6)
 horizontal("M5", N_X + RING + 1.25, right_spine + 1.0, array_y - RING - 1.6, 0.6)
 
 
@@ -691,11 +706,11 @@ def tie_vdda(x, y, x0, x1, y1=None):
     box(top, "TM1", x0, y - 0.85, x1, y1 if y1 is not None else y + 0.85)
 
 
-tie_vss(logic_x + 0.6, logic_y + logic.rails["VSS"], 3.0)
+tie_vss(logic_x + 0.6, logic_y + logic.rails["VSS"], left_spine)
 tie_vss(logic_x + logic.width - 0.6, logic_y + logic.rails["VSS"], right_spine)
-tie_vss(drivers_p_x + 0.6, drivers_p_y + drivers_p.rails["VSS"], 3.0)
+tie_vss(drivers_p_x + 0.6, drivers_p_y + drivers_p.rails["VSS"], left_spine)
 tie_vss(drivers_n_x + drivers_n.width - 0.6, drivers_n_y + drivers_n.rails["VSS"], right_spine)
-tie_vdda(drivers_p_x + 0.6, drivers_p_y + drivers_p.rails["VDDA"], 0, drivers_p_x + 1.45)
+tie_vdda(drivers_p_x + 0.6, drivers_p_y + drivers_p.rails["VDDA"], spines["VDDA"][0], drivers_p_x + 1.45)
 right = drivers_n_x + drivers_n.width - 0.6
 tie_vdda(right, drivers_n_y + drivers_n.rails["VDDA"], right - 0.85, spines["VDDA"][1] + 1.7)
 
@@ -723,7 +738,7 @@ for net in ("VQP", "VQN"):
     label("M4", net, x, top_edge - 0.2)
 label("M1", "VSS", logic_x + 2.0, logic_y + logic.rails["VSS"])
 label("M4", "VDDD", logic_x + logic.width + 0.6, 0.2)
-label("TM1", "VDDA", 0.85, 0.5)
+label("TM1", "VDDA", spines["VDDA"][0] + 0.85, 0.5)
 for net in ("VREFP", "VREFN"):
     label("M5", net, min(x for x, _ in stubs[net]), channel[net])
 
@@ -732,7 +747,7 @@ for net in ("VREFP", "VREFN"):
 for index, (net, x, low, high) in enumerate(verticals):
     for other, other_x, other_low, other_high in verticals[index + 1:]:
         if net != other and abs(x - other_x) < 0.6 and low < other_high + 0.3 and other_low < high + 0.3:
-            raise SystemExit(f"Metal4 of {net} and {other} meet near x = {x:.2f}")
+            raise RuntimeError(f"Metal4 of {net} and {other} meet near x = {x:.2f}")
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/quantizer.gds")
