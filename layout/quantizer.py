@@ -139,8 +139,10 @@ class Block:
         self.well = well
         self.tracks = {net: 0.6 + index * TRACK for index, net in enumerate(tracks)}
         height = 0.6 + (len(tracks) - 1) * TRACK + 0.6
-        p_width = max([active_top("pmos", item[2], item[3]) for item in sequence if item[0] == "p"] + [0.3])
-        n_width = max([active_top("nmos", item[2], item[3]) for item in sequence if item[0] == "n"] + [0.3])
+        entries = [(item[0], item[1:]) for item in sequence if item[0] in ("p", "n")]
+        entries += [(kind, entry) for item in sequence if item[0] == "pn" for kind, entry in zip("pn", item[1:])]
+        p_width = max([active_top("pmos", entry[1], entry[2]) for kind, entry in entries if kind == "p"] + [0.3])
+        n_width = max([active_top("nmos", entry[1], entry[2]) for kind, entry in entries if kind == "n"] + [0.3])
         p_base = height - COLUMN_END
         n_base = COLUMN_END
         p_rail = p_width + 0.45
@@ -175,24 +177,38 @@ class Block:
                 reach.setdefault(net, []).append(exit_x)
                 x += 1.2
                 continue
-            kind, name, width, length, drain, gate, source = item[:7]
-            flip = len(item) > 7 and item[7] == "flip"
-            supply = well if kind == "p" else "VSS"
-            rails = tuple(terminal for terminal, net in (("s", source), ("d", drain)) if net == supply)
-            cell, columns, pitch = device("pmos" if kind == "p" else "nmos", width, length, rails,
-                                          p_rail if kind == "p" else n_rail)
-            origin = x + pitch - 0.3 if flip else x
-            place(self.cell, cell, origin, p_base if kind == "p" else n_base, mirror_x=flip, mirror_y=kind == "n")
-            for terminal, net in (("g", gate), ("s", source), ("d", drain)):
-                if terminal not in columns:
-                    continue
-                column = origin - columns[terminal] if flip else origin + columns[terminal]
+            pair = [("p", item[1]), ("n", item[2])] if item[0] == "pn" else [(item[0], item[1:])]
+            pitch, drops = 0, []
+            for kind, (name, width, length, drain, gate, source, *option) in pair:
+                flip = option == ["flip"]
+                supply = well if kind == "p" else "VSS"
+                rails = tuple(terminal for terminal, net in (("s", source), ("d", drain)) if net == supply)
+                cell, columns, own_pitch = device("pmos" if kind == "p" else "nmos", width, length, rails,
+                                                  p_rail if kind == "p" else n_rail)
+                origin = x + own_pitch - 0.3 if flip else x
+                place(self.cell, cell, origin, p_base if kind == "p" else n_base, mirror_x=flip, mirror_y=kind == "n")
+                for terminal, net in (("g", gate), ("s", source), ("d", drain)):
+                    if terminal in columns:
+                        drops.append((kind, origin - columns[terminal] if flip else origin + columns[terminal], net))
+                pitch = max(pitch, own_pitch)
+
+            # A PMOS and an NMOS may share a slot where their stubs meet on one net or pass
+            # each other, the PMOS stub ending on a higher track.
+            for kind, column, net in drops:
+                for other_kind, other_column, other in drops:
+                    if kind == "p" and other_kind == "n" and abs(column - other_column) < 0.46 and net != other \
+                            and self.tracks[net] < self.tracks[other]:
+                        raise RuntimeError(f"stubs of {net} and {other} cross in {name}")
+            landed = []
+            for kind, column, net in drops:
                 y = self.tracks[net]
                 if kind == "p":
                     box(self.cell, "M3", column - 0.1, height, column + 0.1, y - 0.145)
                 else:
                     box(self.cell, "M3", column - 0.1, 0, column + 0.1, y + 0.145)
-                via(self.cell, "V2", column, y)
+                if not any(net == other and abs(column - spot) < 0.3 for other, spot in landed):
+                    via(self.cell, "V2", column, y)
+                    landed.append((net, column))
                 reach.setdefault(net, []).append(column)
             x += pitch
 
@@ -320,135 +336,94 @@ def build_array():
 
 # SAR LOGIC, OUTPUT REGISTER AND RDY
 LOGIC = [
-    ("p", "ready_b_pl", 0.6, 0.13, "ready_b_up", "load", "VDDD"),
-    ("p", "ready_b_ps", 0.6, 0.13, "ready_b", "SMP", "ready_b_up"),
-    ("p", "ready_b_pr", 0.6, 0.13, "ready_b", "RDY", "ready_b_up"),
-    ("n", "ready_b_nl", 0.15, 0.13, "ready_b", "load", "VSS"),
-    ("n", "ready_b_ns", 0.3, 0.13, "ready_b", "SMP", "ready_b_down"),
-    ("n", "ready_b_nr", 0.3, 0.13, "ready_b_down", "RDY", "VSS"),
+    ("pn", ("ready_b_pl", 0.6, 0.13, "ready_b_up", "load", "VDDD"), ("ready_b_nl", 0.15, 0.13, "ready_b", "load", "VSS")),
+    ("pn", ("ready_b_ps", 0.6, 0.13, "ready_b", "SMP", "ready_b_up"), ("ready_b_ns", 0.3, 0.13, "ready_b", "SMP", "ready_b_down")),
+    ("pn", ("ready_b_pr", 0.6, 0.13, "ready_b", "RDY", "ready_b_up"), ("ready_b_nr", 0.3, 0.13, "ready_b_down", "RDY", "VSS")),
     ("p", "ready_p", 0.3, 0.8, "RDY", "ready_b", "VDDD"),
     ("n", "ready_n", 0.15, 0.13, "RDY", "ready_b", "VSS"),
     ("exit", "RDY", "down"),
-    ("n", "pass3_n", 0.3, 0.13, "stored3", "load", "bottom3_p"),
-    ("p", "pass3_p", 0.3, 0.13, "stored3", "load_b", "bottom3_p"),
-    ("p", "out3_p", 0.6, 0.13, "Q3", "stored3", "VDDD"),
-    ("n", "out3_n", 0.3, 0.13, "Q3", "stored3", "VSS"),
+    ("pn", ("pass3_p", 0.3, 0.13, "stored3", "load_b", "bottom3_p"), ("pass3_n", 0.3, 0.13, "stored3", "load", "bottom3_p")),
+    ("pn", ("out3_p", 0.6, 0.13, "Q3", "stored3", "VDDD"), ("out3_n", 0.3, 0.13, "Q3", "stored3", "VSS")),
     ("exit", "Q3", "down"),
     ("exit", "bottom3_p", "up"),
-    ("n", "pass2_n", 0.3, 0.13, "stored2", "load", "bottom2_p"),
-    ("p", "pass2_p", 0.3, 0.13, "stored2", "load_b", "bottom2_p"),
-    ("p", "out2_p", 0.6, 0.13, "Q2", "stored2", "VDDD"),
-    ("n", "out2_n", 0.3, 0.13, "Q2", "stored2", "VSS"),
+    ("pn", ("pass2_p", 0.3, 0.13, "stored2", "load_b", "bottom2_p"), ("pass2_n", 0.3, 0.13, "stored2", "load", "bottom2_p")),
+    ("pn", ("out2_p", 0.6, 0.13, "Q2", "stored2", "VDDD"), ("out2_n", 0.3, 0.13, "Q2", "stored2", "VSS")),
     ("exit", "Q2", "down"),
     ("exit", "bottom2_p", "up"),
-    ("n", "pass1_n", 0.3, 0.13, "stored1", "load", "bottom1_p"),
-    ("p", "pass1_p", 0.3, 0.13, "stored1", "load_b", "bottom1_p"),
-    ("p", "out1_p", 0.6, 0.13, "Q1", "stored1", "VDDD"),
-    ("n", "out1_n", 0.3, 0.13, "Q1", "stored1", "VSS"),
+    ("pn", ("pass1_p", 0.3, 0.13, "stored1", "load_b", "bottom1_p"), ("pass1_n", 0.3, 0.13, "stored1", "load", "bottom1_p")),
+    ("pn", ("out1_p", 0.6, 0.13, "Q1", "stored1", "VDDD"), ("out1_n", 0.3, 0.13, "Q1", "stored1", "VSS")),
     ("exit", "Q1", "down"),
     ("exit", "bottom1_p", "up"),
-    ("p", "load_b_p", 0.3, 0.13, "load_b", "load", "VDDD"),
-    ("n", "load_b_n", 0.15, 0.13, "load_b", "load", "VSS"),
-    ("p", "load_ps", 0.6, 0.13, "load_stack", "SMP", "VDDD"),
-    ("p", "load_pd", 0.6, 0.13, "load", "done_b", "load_stack"),
-    ("n", "load_ns", 0.3, 0.13, "load", "SMP", "VSS"),
-    ("n", "load_nd", 0.15, 0.13, "load", "done_b", "VSS"),
-    ("p", "done_pa", 0.3, 0.13, "done_b", "armed0", "VDDD"),
-    ("p", "done_pd", 0.3, 0.13, "done_b", "decided", "VDDD"),
-    ("n", "done_na", 0.3, 0.13, "done_b", "armed0", "done_stack"),
-    ("n", "done_nd", 0.3, 0.13, "done_stack", "decided", "VSS"),
-    ("n", "pass0_n", 0.3, 0.13, "stored0", "load", "rise_n"),
-    ("p", "pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"),
-    ("p", "out0_p", 0.6, 0.13, "Q0", "stored0", "VDDD"),
-    ("n", "out0_n", 0.3, 0.13, "Q0", "stored0", "VSS"),
+    ("pn", ("load_b_p", 0.3, 0.13, "load_b", "load", "VDDD"), ("load_b_n", 0.15, 0.13, "load_b", "load", "VSS")),
+    ("pn", ("load_ps", 0.6, 0.13, "load_stack", "SMP", "VDDD"), ("load_ns", 0.3, 0.13, "load", "SMP", "VSS")),
+    ("pn", ("load_pd", 0.6, 0.13, "load", "done_b", "load_stack"), ("load_nd", 0.15, 0.13, "load", "done_b", "VSS")),
+    ("pn", ("done_pa", 0.3, 0.13, "done_b", "armed0", "VDDD"), ("done_na", 0.3, 0.13, "done_b", "armed0", "done_stack")),
+    ("pn", ("done_pd", 0.3, 0.13, "done_b", "decided", "VDDD"), ("done_nd", 0.3, 0.13, "done_stack", "decided", "VSS")),
+    ("pn", ("pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"), ("pass0_n", 0.3, 0.13, "stored0", "load", "rise_n")),
+    ("pn", ("out0_p", 0.6, 0.13, "Q0", "stored0", "VDDD"), ("out0_n", 0.3, 0.13, "Q0", "stored0", "VSS")),
     ("exit", "Q0", "down"),
     ("p", "arm0_p", 0.3, 0.13, "arm0_stack1", "bit1_p_b", "VDDD"),
     ("p", "arm0_n", 0.3, 0.13, "arm0_stack1", "bit1_n_b", "VDDD"),
     ("p", "arm0_clock", 0.3, 0.13, "arm0_stack2", "clock_latch", "arm0_stack1"),
-    ("p", "arm0_idle", 0.3, 0.13, "armed0", "decided", "arm0_stack2"),
-    ("n", "arm0_clear", 0.15, 0.13, "armed0", "clear", "VSS"),
+    ("pn", ("arm0_idle", 0.3, 0.13, "armed0", "decided", "arm0_stack2"), ("arm0_clear", 0.15, 0.13, "armed0", "clear", "VSS")),
     ("p", "arm1_p", 0.3, 0.13, "arm1_stack1", "bit2_p_b", "VDDD"),
     ("p", "arm1_n", 0.3, 0.13, "arm1_stack1", "bit2_n_b", "VDDD"),
     ("p", "arm1_clock", 0.3, 0.13, "arm1_stack2", "clock_latch", "arm1_stack1"),
-    ("p", "arm1_idle", 0.3, 0.13, "armed1", "decided", "arm1_stack2"),
-    ("n", "arm1_clear", 0.15, 0.13, "armed1", "clear", "VSS"),
+    ("pn", ("arm1_idle", 0.3, 0.13, "armed1", "decided", "arm1_stack2"), ("arm1_clear", 0.15, 0.13, "armed1", "clear", "VSS")),
     ("exit", "bit1_n_b", "up"),
     ("exit", "bit1_p_b", "up"),
-    ("p", "bit1_p_pre", 0.15, 0.13, "bit1_p_b", "convert", "VDDD"),
-    ("p", "bit1_p_keep", 0.15, 0.13, "bit1_p_b", "bit1_n_b", "VDDD"),
-    ("n", "bit1_p_rise", 0.3, 0.13, "bit1_p_b", "rise_p", "bit1_p_stack1"),
+    ("pn", ("bit1_p_keep", 0.15, 0.13, "bit1_p_b", "bit1_n_b", "VDDD"), ("bit1_p_lock", 0.3, 0.13, "bit1_p_stack2", "bit1_n_b", "VSS")),
+    ("pn", ("bit1_p_pre", 0.15, 0.13, "bit1_p_b", "convert", "VDDD"), ("bit1_p_rise", 0.3, 0.13, "bit1_p_b", "rise_p", "bit1_p_stack1")),
     ("n", "bit1_p_arm", 0.3, 0.13, "bit1_p_stack1", "armed1", "bit1_p_stack2"),
-    ("n", "bit1_p_lock", 0.3, 0.13, "bit1_p_stack2", "bit1_n_b", "VSS"),
-    ("p", "bit1_n_pre", 0.15, 0.13, "bit1_n_b", "convert", "VDDD"),
-    ("p", "bit1_n_keep", 0.15, 0.13, "bit1_n_b", "bit1_p_b", "VDDD"),
-    ("n", "bit1_n_rise", 0.3, 0.13, "bit1_n_b", "rise_n", "bit1_n_stack1"),
+    ("pn", ("bit1_n_keep", 0.15, 0.13, "bit1_n_b", "bit1_p_b", "VDDD"), ("bit1_n_lock", 0.3, 0.13, "bit1_n_stack2", "bit1_p_b", "VSS")),
+    ("pn", ("bit1_n_pre", 0.15, 0.13, "bit1_n_b", "convert", "VDDD"), ("bit1_n_rise", 0.3, 0.13, "bit1_n_b", "rise_n", "bit1_n_stack1")),
     ("n", "bit1_n_arm", 0.3, 0.13, "bit1_n_stack1", "armed1", "bit1_n_stack2"),
-    ("n", "bit1_n_lock", 0.3, 0.13, "bit1_n_stack2", "bit1_p_b", "VSS"),
     ("p", "arm2_p", 0.3, 0.13, "arm2_stack1", "bit3_p_b", "VDDD"),
     ("p", "arm2_n", 0.3, 0.13, "arm2_stack1", "bit3_n_b", "VDDD"),
     ("p", "arm2_clock", 0.3, 0.13, "arm2_stack2", "clock_latch", "arm2_stack1"),
-    ("p", "arm2_idle", 0.3, 0.13, "armed2", "decided", "arm2_stack2"),
-    ("n", "arm2_clear", 0.15, 0.13, "armed2", "clear", "VSS"),
+    ("pn", ("arm2_idle", 0.3, 0.13, "armed2", "decided", "arm2_stack2"), ("arm2_clear", 0.15, 0.13, "armed2", "clear", "VSS")),
     ("exit", "rise_p", "up"),
     ("exit", "clock_latch", "up"),
     ("exit", "clock_latch_b", "up"),
     ("exit", "rise_n", "up"),
     ("exit", "bit2_n_b", "up"),
     ("exit", "bit2_p_b", "up"),
-    ("p", "bit2_p_pre", 0.15, 0.13, "bit2_p_b", "convert", "VDDD"),
-    ("p", "bit2_p_keep", 0.15, 0.13, "bit2_p_b", "bit2_n_b", "VDDD"),
-    ("n", "bit2_p_rise", 0.3, 0.13, "bit2_p_b", "rise_p", "bit2_p_stack1"),
+    ("pn", ("bit2_p_keep", 0.15, 0.13, "bit2_p_b", "bit2_n_b", "VDDD"), ("bit2_p_lock", 0.3, 0.13, "bit2_p_stack2", "bit2_n_b", "VSS")),
+    ("pn", ("bit2_p_pre", 0.15, 0.13, "bit2_p_b", "convert", "VDDD"), ("bit2_p_rise", 0.3, 0.13, "bit2_p_b", "rise_p", "bit2_p_stack1")),
     ("n", "bit2_p_arm", 0.3, 0.13, "bit2_p_stack1", "armed2", "bit2_p_stack2"),
-    ("n", "bit2_p_lock", 0.3, 0.13, "bit2_p_stack2", "bit2_n_b", "VSS"),
-    ("p", "bit2_n_pre", 0.15, 0.13, "bit2_n_b", "convert", "VDDD"),
-    ("p", "bit2_n_keep", 0.15, 0.13, "bit2_n_b", "bit2_p_b", "VDDD"),
-    ("n", "bit2_n_rise", 0.3, 0.13, "bit2_n_b", "rise_n", "bit2_n_stack1"),
+    ("pn", ("bit2_n_keep", 0.15, 0.13, "bit2_n_b", "bit2_p_b", "VDDD"), ("bit2_n_lock", 0.3, 0.13, "bit2_n_stack2", "bit2_p_b", "VSS")),
+    ("pn", ("bit2_n_pre", 0.15, 0.13, "bit2_n_b", "convert", "VDDD"), ("bit2_n_rise", 0.3, 0.13, "bit2_n_b", "rise_n", "bit2_n_stack1")),
     ("n", "bit2_n_arm", 0.3, 0.13, "bit2_n_stack1", "armed2", "bit2_n_stack2"),
-    ("n", "bit2_n_lock", 0.3, 0.13, "bit2_n_stack2", "bit2_p_b", "VSS"),
-    ("p", "bit3_p_pre", 0.15, 0.13, "bit3_p_b", "convert", "VDDD"),
-    ("p", "bit3_p_keep", 0.15, 0.13, "bit3_p_b", "bit3_n_b", "VDDD"),
-    ("n", "bit3_p_rise", 0.3, 0.13, "bit3_p_b", "rise_p", "bit3_p_stack"),
-    ("n", "bit3_p_lock", 0.3, 0.13, "bit3_p_stack", "bit3_n_b", "VSS"),
-    ("p", "bit3_n_pre", 0.15, 0.13, "bit3_n_b", "convert", "VDDD"),
-    ("p", "bit3_n_keep", 0.15, 0.13, "bit3_n_b", "bit3_p_b", "VDDD"),
-    ("n", "bit3_n_rise", 0.3, 0.13, "bit3_n_b", "rise_n", "bit3_n_stack"),
-    ("n", "bit3_n_lock", 0.3, 0.13, "bit3_n_stack", "bit3_p_b", "VSS"),
+    ("pn", ("bit3_p_keep", 0.15, 0.13, "bit3_p_b", "bit3_n_b", "VDDD"), ("bit3_p_lock", 0.3, 0.13, "bit3_p_stack", "bit3_n_b", "VSS")),
+    ("pn", ("bit3_p_pre", 0.15, 0.13, "bit3_p_b", "convert", "VDDD"), ("bit3_p_rise", 0.3, 0.13, "bit3_p_b", "rise_p", "bit3_p_stack")),
+    ("pn", ("bit3_n_keep", 0.15, 0.13, "bit3_n_b", "bit3_p_b", "VDDD"), ("bit3_n_lock", 0.3, 0.13, "bit3_n_stack", "bit3_p_b", "VSS")),
+    ("pn", ("bit3_n_pre", 0.15, 0.13, "bit3_n_b", "convert", "VDDD"), ("bit3_n_rise", 0.3, 0.13, "bit3_n_b", "rise_n", "bit3_n_stack")),
     ("exit", "bit3_n_b", "up"),
     ("exit", "bit3_p_b", "up"),
-    ("p", "clock_b_pc", 0.6, 0.13, "clock_latch_b", "convert", "VDDD"),
-    ("p", "clock_b_pi", 0.6, 0.13, "clock_stack_p", "idle", "VDDD"),
-    ("p", "clock_b_pa", 0.6, 0.13, "clock_latch_b", "armed0", "clock_stack_p"),
-    ("n", "clock_b_nc", 0.3, 0.13, "clock_latch_b", "convert", "clock_stack_n"),
-    ("n", "clock_b_ni", 0.3, 0.4, "clock_stack_n", "idle", "VSS"),
-    ("n", "clock_b_na", 0.3, 0.13, "clock_stack_n", "armed0", "VSS"),
-    ("p", "clock_p", 1, 0.13, "clock_latch", "clock_latch_b", "VDDD"),
-    ("n", "clock_n", 1, 0.13, "clock_latch", "clock_latch_b", "VSS"),
-    ("p", "idle_p1", 0.3, 0.13, "idle_stack", "rise_p", "VDDD"),
-    ("p", "idle_p2", 0.3, 0.13, "idle", "rise_n", "idle_stack"),
-    ("n", "idle_np", 0.15, 0.13, "idle", "rise_p", "VSS"),
-    ("n", "idle_nn", 0.15, 0.13, "idle", "rise_n", "VSS"),
-    ("p", "decided_p", 0.3, 0.13, "decided", "idle", "VDDD"),
-    ("n", "decided_n", 0.15, 0.13, "decided", "idle", "VSS"),
-    ("p", "sample_b_p", 0.6, 0.13, "sample_b", "SMP", "VDDD"),
-    ("n", "sample_b_n", 0.3, 0.13, "sample_b", "SMP", "VSS"),
-    ("p", "clear_p", 0.3, 0.13, "clear", "sample_b", "VDDD"),
-    ("n", "clear_n", 0.15, 0.13, "clear", "sample_b", "VSS"),
-    ("p", "convert_p", 0.3, 0.13, "convert", "clear", "VDDD"),
-    ("n", "convert_n", 0.15, 0.13, "convert", "clear", "VSS"),
+    ("pn", ("clock_b_pc", 0.6, 0.13, "clock_latch_b", "convert", "VDDD"), ("clock_b_nc", 0.3, 0.13, "clock_latch_b", "convert", "clock_stack_n")),
+    ("pn", ("clock_b_pi", 0.6, 0.13, "clock_stack_p", "idle", "VDDD"), ("clock_b_ni", 0.3, 0.4, "clock_stack_n", "idle", "VSS")),
+    ("pn", ("clock_b_pa", 0.6, 0.13, "clock_latch_b", "armed0", "clock_stack_p"), ("clock_b_na", 0.3, 0.13, "clock_stack_n", "armed0", "VSS")),
+    ("pn", ("clock_p", 1, 0.13, "clock_latch", "clock_latch_b", "VDDD"), ("clock_n", 1, 0.13, "clock_latch", "clock_latch_b", "VSS")),
+    ("pn", ("idle_p1", 0.3, 0.13, "idle_stack", "rise_p", "VDDD"), ("idle_np", 0.15, 0.13, "idle", "rise_p", "VSS")),
+    ("pn", ("idle_p2", 0.3, 0.13, "idle", "rise_n", "idle_stack"), ("idle_nn", 0.15, 0.13, "idle", "rise_n", "VSS")),
+    ("pn", ("decided_p", 0.3, 0.13, "decided", "idle", "VDDD"), ("decided_n", 0.15, 0.13, "decided", "idle", "VSS")),
+    ("pn", ("sample_b_p", 0.6, 0.13, "sample_b", "SMP", "VDDD"), ("sample_b_n", 0.3, 0.13, "sample_b", "SMP", "VSS")),
+    ("pn", ("clear_p", 0.3, 0.13, "clear", "sample_b", "VDDD"), ("clear_n", 0.15, 0.13, "clear", "sample_b", "VSS")),
+    ("pn", ("convert_p", 0.3, 0.13, "convert", "clear", "VDDD"), ("convert_n", 0.15, 0.13, "convert", "clear", "VSS")),
     ("exit", "SMP", "down"),
     ("exit", "sample_b", "up"),
     ("exit", "clear", "up"),
     ("exit", "convert", "up"),
 ]
 LOGIC_TRACKS = [
-    "SMP", "ready_b_down", "load", "ready_b_up", "load_b", "ready_b", "RDY", "stored3",
-    "stored2", "stored1", "Q3", "Q2", "Q1", "bottom3_p", "load_stack", "bottom2_p",
-    "done_stack", "bottom1_p", "stored0", "done_b", "Q0", "decided", "arm0_stack1", "armed0",
-    "arm0_stack2", "clock_latch", "arm1_stack1", "armed1", "arm1_stack2", "clear", "bit1_p_stack1", "bit1_p_b",
-    "bit1_p_stack2", "bit1_n_b", "bit1_n_stack1", "rise_p", "bit1_n_stack2", "convert", "arm2_stack1", "armed2",
-    "arm2_stack2", "rise_n", "bit2_p_stack1", "bit2_p_b", "bit2_p_stack2", "bit2_n_b", "bit2_n_stack1", "clock_latch_b",
-    "bit2_n_stack2", "bit3_p_b", "bit3_p_stack", "bit3_n_b", "bit3_n_stack", "idle", "clock_stack_p", "sample_b",
-    "clock_stack_n", "idle_stack",
+    "SMP", "ready_b_down", "load", "ready_b", "stored3", "load_b", "ready_b_up", "stored2",
+    "RDY", "stored1", "load_stack", "Q3", "bottom3_p", "Q2", "bottom2_p", "Q1",
+    "bottom1_p", "done_stack", "stored0", "done_b", "Q0", "rise_p", "arm0_stack1", "rise_n",
+    "arm0_stack2", "clear", "arm1_stack1", "armed0", "arm1_stack2", "decided", "bit1_p_stack1", "armed1",
+    "bit1_p_stack2", "bit1_p_b", "bit1_n_stack1", "clock_latch", "bit1_n_stack2", "bit1_n_b", "bit2_p_stack1", "armed2",
+    "bit2_p_stack2", "bit2_p_b", "bit2_n_stack1", "idle", "bit2_n_stack2", "bit2_n_b", "bit3_p_stack", "convert",
+    "bit3_n_stack", "bit3_p_b", "arm2_stack1", "bit3_n_b", "arm2_stack2", "clock_stack_n", "sample_b", "clock_latch_b",
+    "clock_stack_p", "idle_stack",
 ]
 
 # BOTTOM-PLATE DRIVERS
@@ -683,7 +658,8 @@ for sign, array_x, net in ((1, P_X, "top_p"), (-1, N_X, "top_n")):
 # SUPPLIES
 # VSS is on Metal5 and VDDA on TopMetal1, so the two networks cross freely. The spines stand
 # outside the logic, clear of the Metal5 tracks of the channel.
-left_spine, right_spine = logic_x - 3.0, logic_x + logic.width + 2.0
+left_spine = min(logic_x, drivers_p_x, P_X + EDGE["half"]) - 3.0
+right_spine = max(logic_x + logic.width, drivers_n_x + drivers_n.width, N_X - EDGE["half"]) + 2.0
 spines = {"VSS": (left_spine, right_spine), "VDDA": (left_spine - 3.0, right_spine + 2.5)}
 for x in spines["VSS"]:
     box(top, "M5", x, 0, x + 1.0, array_y - 6.0)
