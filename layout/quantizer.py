@@ -134,71 +134,83 @@ def active_top(kind, width, length):
 # the channel, listed bottom up, and every terminal drops a Metal3 stub onto its track. A net
 # leaves the block on Metal4 at an exit slot.
 class Block:
-    def __init__(self, name, well, sequence, tracks):
+    def __init__(self, name, well, sequence, order):
         self.cell = layout.create_cell(name)
-        self.well = well
-        self.tracks = {net: 0.6 + index * TRACK for index, net in enumerate(tracks)}
-        height = 0.6 + (len(tracks) - 1) * TRACK + 0.6
         entries = [(item[0], item[1:]) for item in sequence if item[0] in ("p", "n")]
         entries += [(kind, entry) for item in sequence if item[0] == "pn" for kind, entry in zip("pn", item[1:])]
         p_width = max([active_top("pmos", entry[1], entry[2]) for kind, entry in entries if kind == "p"] + [0.3])
         n_width = max([active_top("nmos", entry[1], entry[2]) for kind, entry in entries if kind == "n"] + [0.3])
-        p_base = height - COLUMN_END
-        n_base = COLUMN_END
         p_rail = p_width + 0.45
         n_rail = n_width + 0.45
-        self.top = p_base + p_rail + 0.5
-        self.bottom = n_base - n_rail - 0.5
-        self.exits = {}
-        reach = {}
 
-        x = 1.2
+        # slots along the row
+        x, slots, reach = 1.2, [], {}
         for item in sequence:
-            if item[0] == "gap":
-                x += item[1]
-                continue
-            if item[0] == "tie":
-                tie_x, y = x + 0.6, self.tracks[item[1]]
-                rail_y = n_base - n_rail - 0.25
-                via(self.cell, "V2", tie_x, y)
-                box(self.cell, "M3", tie_x - 0.1, y, tie_x + 0.1, rail_y)
-                stack(self.cell, tie_x, rail_y, "M1", "M3")
-                reach.setdefault(item[1], []).append(tie_x)
-                x += 1.2
-                continue
-            if item[0] == "exit":
-                net, direction = item[1], item[2]
-                exit_x = x + 0.6
-                y = self.tracks[net]
-                stack(self.cell, exit_x, y, "M2", "M4")
-                edge = self.top if direction == "up" else self.bottom
-                box(self.cell, "M4", exit_x - 0.15, y, exit_x + 0.15, edge)
-                self.exits.setdefault((net, direction), []).append(exit_x)
-                reach.setdefault(net, []).append(exit_x)
+            if item[0] in ("tie", "exit"):
+                slots.append((item, x + 0.6, []))
+                reach.setdefault(item[1], []).append(x + 0.6)
                 x += 1.2
                 continue
             pair = [("p", item[1]), ("n", item[2])] if item[0] == "pn" else [(item[0], item[1:])]
-            pitch, drops = 0, []
-            for kind, (name, width, length, drain, gate, source, *option) in pair:
+            pitch, parts, drops = 0, [], []
+            for kind, (device_name, width, length, drain, gate, source, *option) in pair:
                 flip = option == ["flip"]
                 supply = well if kind == "p" else "VSS"
                 rails = tuple(terminal for terminal, net in (("s", source), ("d", drain)) if net == supply)
                 cell, columns, own_pitch = device("pmos" if kind == "p" else "nmos", width, length, rails,
                                                   p_rail if kind == "p" else n_rail)
                 origin = x + own_pitch - 0.3 if flip else x
-                place(self.cell, cell, origin, p_base if kind == "p" else n_base, mirror_x=flip, mirror_y=kind == "n")
+                parts.append((kind, cell, origin, flip))
                 for terminal, net in (("g", gate), ("s", source), ("d", drain)):
                     if terminal in columns:
-                        drops.append((kind, origin - columns[terminal] if flip else origin + columns[terminal], net))
+                        column = origin - columns[terminal] if flip else origin + columns[terminal]
+                        drops.append((kind, column, net))
+                        reach.setdefault(net, []).append(column)
                 pitch = max(pitch, own_pitch)
+            slots.append((("device", device_name), parts, drops))
+            x += pitch
+        self.width = x + 1.2
+
+        # Tracks are filled bottom up in the listed order. A net drops to the lowest track above
+        # every earlier net whose span it overlaps, so nets with disjoint spans share a track.
+        level = {}
+        for net in order:
+            low, high = min(reach[net]), max(reach[net])
+            level[net] = max([level[other] + 1 for other in level
+                              if min(reach[other]) < high + 0.8 and low < max(reach[other]) + 0.8] + [0])
+        self.tracks = {net: 0.6 + index * TRACK for net, index in level.items()}
+        height = 0.6 + max(level.values()) * TRACK + 0.6
+        p_base, n_base = height - COLUMN_END, COLUMN_END
+        self.top = p_base + p_rail + 0.5
+        self.bottom = n_base - n_rail - 0.5
+        self.exits = {}
+
+        for first, second, drops in slots:
+            if first[0] == "tie":
+                tie_x, y = second, self.tracks[first[1]]
+                rail_y = n_base - n_rail - 0.25
+                via(self.cell, "V2", tie_x, y)
+                box(self.cell, "M3", tie_x - 0.1, y, tie_x + 0.1, rail_y)
+                stack(self.cell, tie_x, rail_y, "M1", "M3")
+                continue
+            if first[0] == "exit":
+                net, direction = first[1], first[2]
+                exit_x, y = second, self.tracks[net]
+                stack(self.cell, exit_x, y, "M2", "M4")
+                edge = self.top if direction == "up" else self.bottom
+                box(self.cell, "M4", exit_x - 0.15, y, exit_x + 0.15, edge)
+                self.exits.setdefault((net, direction), []).append(exit_x)
+                continue
+            for kind, cell, origin, flip in second:
+                place(self.cell, cell, origin, p_base if kind == "p" else n_base, mirror_x=flip, mirror_y=kind == "n")
 
             # A PMOS and an NMOS may share a slot where their stubs meet on one net or pass
             # each other, the PMOS stub ending on a higher track.
             for kind, column, net in drops:
                 for other_kind, other_column, other in drops:
                     if kind == "p" and other_kind == "n" and abs(column - other_column) < 0.46 and net != other \
-                            and self.tracks[net] < self.tracks[other]:
-                        raise RuntimeError(f"stubs of {net} and {other} cross in {name}")
+                            and self.tracks[net] <= self.tracks[other]:
+                        raise RuntimeError(f"stubs of {net} and {other} cross in {first}")
             landed = []
             for kind, column, net in drops:
                 y = self.tracks[net]
@@ -209,10 +221,7 @@ class Block:
                 if not any(net == other and abs(column - spot) < 0.3 for other, spot in landed):
                     via(self.cell, "V2", column, y)
                     landed.append((net, column))
-                reach.setdefault(net, []).append(column)
-            x += pitch
 
-        self.width = x + 1.2
         for net, spots in reach.items():
             y = self.tracks[net]
             box(self.cell, "M2", min(spots) - 0.155, y - 0.1, max(spots) + 0.155, y + 0.1)
@@ -382,10 +391,6 @@ LOGIC = [
     ("p", "arm2_n", 0.3, 0.13, "arm2_stack1", "bit3_n_b", "VDDD"),
     ("p", "arm2_clock", 0.3, 0.13, "arm2_stack2", "clock_latch", "arm2_stack1"),
     ("pn", ("arm2_idle", 0.3, 0.13, "armed2", "decided", "arm2_stack2"), ("arm2_clear", 0.15, 0.13, "armed2", "clear", "VSS")),
-    ("exit", "rise_p", "up"),
-    ("exit", "clock_latch", "up"),
-    ("exit", "clock_latch_b", "up"),
-    ("exit", "rise_n", "up"),
     ("exit", "bit2_n_b", "up"),
     ("exit", "bit2_p_b", "up"),
     ("pn", ("bit2_p_keep", 0.15, 0.13, "bit2_p_b", "bit2_n_b", "VDDD"), ("bit2_p_lock", 0.3, 0.13, "bit2_p_stack2", "bit2_n_b", "VSS")),
@@ -394,19 +399,23 @@ LOGIC = [
     ("pn", ("bit2_n_keep", 0.15, 0.13, "bit2_n_b", "bit2_p_b", "VDDD"), ("bit2_n_lock", 0.3, 0.13, "bit2_n_stack2", "bit2_p_b", "VSS")),
     ("pn", ("bit2_n_pre", 0.15, 0.13, "bit2_n_b", "convert", "VDDD"), ("bit2_n_rise", 0.3, 0.13, "bit2_n_b", "rise_n", "bit2_n_stack1")),
     ("n", "bit2_n_arm", 0.3, 0.13, "bit2_n_stack1", "armed2", "bit2_n_stack2"),
+    ("pn", ("clock_b_pc", 0.6, 0.13, "clock_latch_b", "convert", "VDDD"), ("clock_b_nc", 0.3, 0.13, "clock_latch_b", "convert", "clock_stack_n")),
+    ("pn", ("clock_b_pi", 0.6, 0.13, "clock_stack_p", "idle", "VDDD"), ("clock_b_ni", 0.3, 0.4, "clock_stack_n", "idle", "VSS")),
+    ("pn", ("clock_b_pa", 0.6, 0.13, "clock_latch_b", "armed0", "clock_stack_p"), ("clock_b_na", 0.3, 0.13, "clock_stack_n", "armed0", "VSS")),
+    ("pn", ("clock_p", 1, 0.13, "clock_latch", "clock_latch_b", "VDDD"), ("clock_n", 1, 0.13, "clock_latch", "clock_latch_b", "VSS")),
+    ("exit", "rise_p", "up"),
+    ("exit", "clock_latch", "up"),
+    ("exit", "clock_latch_b", "up"),
+    ("exit", "rise_n", "up"),
+    ("pn", ("idle_p1", 0.3, 0.13, "idle_stack", "rise_p", "VDDD"), ("idle_np", 0.15, 0.13, "idle", "rise_p", "VSS")),
+    ("pn", ("idle_p2", 0.3, 0.13, "idle", "rise_n", "idle_stack"), ("idle_nn", 0.15, 0.13, "idle", "rise_n", "VSS")),
+    ("pn", ("decided_p", 0.3, 0.13, "decided", "idle", "VDDD"), ("decided_n", 0.15, 0.13, "decided", "idle", "VSS")),
     ("pn", ("bit3_p_keep", 0.15, 0.13, "bit3_p_b", "bit3_n_b", "VDDD"), ("bit3_p_lock", 0.3, 0.13, "bit3_p_stack", "bit3_n_b", "VSS")),
     ("pn", ("bit3_p_pre", 0.15, 0.13, "bit3_p_b", "convert", "VDDD"), ("bit3_p_rise", 0.3, 0.13, "bit3_p_b", "rise_p", "bit3_p_stack")),
     ("pn", ("bit3_n_keep", 0.15, 0.13, "bit3_n_b", "bit3_p_b", "VDDD"), ("bit3_n_lock", 0.3, 0.13, "bit3_n_stack", "bit3_p_b", "VSS")),
     ("pn", ("bit3_n_pre", 0.15, 0.13, "bit3_n_b", "convert", "VDDD"), ("bit3_n_rise", 0.3, 0.13, "bit3_n_b", "rise_n", "bit3_n_stack")),
     ("exit", "bit3_n_b", "up"),
     ("exit", "bit3_p_b", "up"),
-    ("pn", ("clock_b_pc", 0.6, 0.13, "clock_latch_b", "convert", "VDDD"), ("clock_b_nc", 0.3, 0.13, "clock_latch_b", "convert", "clock_stack_n")),
-    ("pn", ("clock_b_pi", 0.6, 0.13, "clock_stack_p", "idle", "VDDD"), ("clock_b_ni", 0.3, 0.4, "clock_stack_n", "idle", "VSS")),
-    ("pn", ("clock_b_pa", 0.6, 0.13, "clock_latch_b", "armed0", "clock_stack_p"), ("clock_b_na", 0.3, 0.13, "clock_stack_n", "armed0", "VSS")),
-    ("pn", ("clock_p", 1, 0.13, "clock_latch", "clock_latch_b", "VDDD"), ("clock_n", 1, 0.13, "clock_latch", "clock_latch_b", "VSS")),
-    ("pn", ("idle_p1", 0.3, 0.13, "idle_stack", "rise_p", "VDDD"), ("idle_np", 0.15, 0.13, "idle", "rise_p", "VSS")),
-    ("pn", ("idle_p2", 0.3, 0.13, "idle", "rise_n", "idle_stack"), ("idle_nn", 0.15, 0.13, "idle", "rise_n", "VSS")),
-    ("pn", ("decided_p", 0.3, 0.13, "decided", "idle", "VDDD"), ("decided_n", 0.15, 0.13, "decided", "idle", "VSS")),
     ("pn", ("sample_b_p", 0.6, 0.13, "sample_b", "SMP", "VDDD"), ("sample_b_n", 0.3, 0.13, "sample_b", "SMP", "VSS")),
     ("pn", ("clear_p", 0.3, 0.13, "clear", "sample_b", "VDDD"), ("clear_n", 0.15, 0.13, "clear", "sample_b", "VSS")),
     ("pn", ("convert_p", 0.3, 0.13, "convert", "clear", "VDDD"), ("convert_n", 0.15, 0.13, "convert", "clear", "VSS")),
@@ -567,7 +576,7 @@ drivers_p_x = P_X + EDGE["half"] - drivers_p.exit("VREFN", "up")
 drivers_p_y = driver_base - drivers_p.bottom
 drivers_n_x = N_X - EDGE["bit3"] - drivers_n.exit("bottom3_n", "up")
 drivers_n_y = driver_base - drivers_n.bottom
-array_y = grid(max(drivers_p_y + drivers_p.top, drivers_n_y + drivers_n.top) + 9.8)
+array_y = grid(max(drivers_p_y + drivers_p.top, drivers_n_y + drivers_n.top, driver_base + 13.2) + 9.8)
 plate_y = array_y + array_ports["top"][1]
 latch_x, latch_y = grid(AXIS - latch.width / 2), plate_y - 2.0 - latch.top
 switches_x, switches_y = grid(AXIS - switches.width / 2), plate_y + 2.0 - switches.bottom
@@ -606,7 +615,7 @@ resistor = pcell("rhigh", {"w": "0.5u", "l": "74u", "b": 0})
 resistor_right = capacitor_x - 3.0
 ends = {}
 for index, (high, low) in enumerate((("middle", "VREFP"), ("middle", "VREFN"))):
-    right, y = resistor_right - 1.5 * index, capacitor_y + 9.0 - 1.6 * index
+    right, y = resistor_right - 1.5 * index, capacitor_y + 2.6 - 1.6 * index
     top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(1, False, pya.DVector(right - 0.28, y - 0.25))))
     for x, net in ((right, high), (right - 74.56, low)):
         stack(top, x, y, "M1", "M4")
@@ -631,8 +640,9 @@ def clear_of(shift):
                    for net, spot in exits for other, points in stubs.items() for x, _ in points)
 
 
-shift = next(step * sign * 0.3 for step in range(20) for sign in (1, -1) if clear_of(step * sign * 0.3))
+shift = next(step * sign * 0.15 for step in range(200) for sign in (1, -1) if clear_of(step * sign * 0.15))
 logic_x = grid(logic_x + shift)
+print("logic", round(logic.width, 2), round(logic.top - logic.bottom, 2), "shift", shift)
 place(top, logic.cell, logic_x, logic_y)
 block_verticals(logic, logic_x, logic_y)
 for net, spot in exits:
