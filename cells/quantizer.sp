@@ -170,8 +170,8 @@ Mpass1_n stored1 load bottom1_p VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.3
 Mpass1_p stored1 load_b bottom1_p VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ settles Q before RDY
 Mout1_p Q1 stored1 VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ output wire, one gate and the run to the pin
 Mout1_n Q1 stored1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ output wire, one gate and the run to the pin
-Mpass0_n stored0 load rise_n VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ settles Q before RDY
-Mpass0_p stored0 load_b rise_n VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ settles Q before RDY
+Mpass0_n stored0 load rise_n VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kept small, its junctions load one latch output only
+Mpass0_p stored0 load_b rise_n VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kept small, its junctions load one latch output only
 Mout0_p Q0 stored0 VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ output wire, one gate and the run to the pin
 Mout0_n Q0 stored0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ output wire, one gate and the run to the pin
 

@@ -368,7 +368,7 @@ LOGIC = [
     ("pn", ("load_pd", 1.8, 0.13, "load", "done_b", "load_stack"), ("load_nd", 0.45, 0.13, "load", "done_b", "VSS")),
     ("pn", ("done_pa", 0.9, 0.13, "done_b", "armed0", "VDDD"), ("done_na", 0.9, 0.13, "done_b", "armed0", "done_stack")),
     ("pn", ("done_pd", 0.9, 0.13, "done_b", "decided", "VDDD"), ("done_nd", 0.9, 0.13, "done_stack", "decided", "VSS")),
-    ("pn", ("pass0_p", 0.9, 0.13, "stored0", "load_b", "rise_n"), ("pass0_n", 0.9, 0.13, "stored0", "load", "rise_n")),
+    ("pn", ("pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"), ("pass0_n", 0.3, 0.13, "stored0", "load", "rise_n")),
     ("pn", ("out0_p", 1.8, 0.13, "Q0", "stored0", "VDDD"), ("out0_n", 0.9, 0.13, "Q0", "stored0", "VSS")),
     ("exit", "Q0", "down"),
     ("p", "arm0_p", 1.8, 0.13, "arm0_stack1", "bit1_p_b", "VDDD"),
