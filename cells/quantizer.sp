@@ -33,8 +33,8 @@ Xdivider_p VREFP middle VSS rhigh w=0.5u l=74u $ about 220 kOhm, 2.3 uA through 
 Xdivider_n middle VREFN VSS rhigh w=0.5u l=74u $ about 220 kOhm, 2.3 uA through the divider
 Xmiddle middle VSS cap_cmim w=12u l=12u $ takes the unit's charge with under 10 mV of droop
 Mdrive_half_p bottom_half sample_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one unit, off before the midpoint connects
-Mdrive_half_n bottom_half convert middle VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ passes the midpoint with the PMOS below
-Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ passes the midpoint with the NMOS above
+Mdrive_half_n bottom_half convert middle VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles the half step over the drawn bottom-plate wire before the first decision
+Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles the half step over the drawn bottom-plate wire before the first decision
 
 * LATCH, INTEGRATING STAGE
 Mtail source clock_latch VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow tail, integration gain for the offset
@@ -196,12 +196,12 @@ Xbit2 TOP BOTTOM2 quantizer_two
 Xbit1 TOP BOTTOM1 cap_cmim w=1.15u l=1.15u
 Xhalf TOP BOTTOM_HALF cap_cmim w=1.15u l=1.15u
 
-* Fixed part: 128 units less the 8 switched units and about 9 units of top-plate
-* parasitic (latch inputs, switch junctions, wire), which sets alpha = 1
-Xfixed TOP VSS cap_cmim w=1.15u l=1.15u m=111
+* Fixed part: 128 units less the 8 switched units and about 16 units of top-plate
+* parasitic (latch inputs, switch junctions, drawn wire), which sets alpha = 1
+Xfixed TOP VSS cap_cmim w=1.15u l=1.15u m=104
 
 * Ring of dummy units around the drawn array, both plates on VSS
-Xdummy VSS VSS cap_cmim w=1.15u l=1.15u m=52
+Xdummy VSS VSS cap_cmim w=1.15u l=1.15u m=50
 .ends quantizer_array
 
 .subckt quantizer_two TOP BOTTOM

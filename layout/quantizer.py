@@ -250,11 +250,12 @@ class Block:
 
 # CAPACITOR ARRAY
 # Drawn once with its outer side on the left and instanced mirrored for the N side. The
-# switched units sit in the 3 by 3 block around the centre, whose own centre is fixed.
-ROWS, COLUMNS = 7, 17
-SWITCHED = {(2, 7): "bit3", (2, 9): "bit3", (4, 7): "bit3", (4, 9): "bit3",
-            (2, 8): "bit2", (4, 8): "bit2", (3, 7): "bit1", (3, 9): "half"}
-BOTTOM_TRACK = {"bit3": 0.1, "bit2": 1.05, "bit1": 0.1, "half": 1.05}
+# switched units fill the middle of the 3 by 4 block about the array's centre, and its four
+# corners are fixed units.
+ROWS, COLUMNS = 7, 16
+SWITCHED = {(2, 6): "bit3", (2, 9): "bit3", (4, 6): "bit3", (4, 9): "bit3",
+            (3, 6): "bit2", (3, 9): "bit2", (3, 7): "bit1", (3, 8): "half"}
+BOTTOM_TRACK = {"bit3": 0.575, "bit2": -0.3, "bit1": 0.575, "half": 1.45}
 EDGE = {"bit3": -RING - 1.2, "bit2": -RING - 2.4, "bit1": -RING - 3.6, "half": -RING - 4.8}
 
 
@@ -318,12 +319,6 @@ def build_array():
     boundary = last_x + RING + 2.5
     box(cell, "M4", exit_x - 0.15, exit_y - 0.15, boundary, exit_y + 0.15)
 
-    # The fixed unit at the centre has switched neighbours only, so its bottom plate reaches
-    # VSS through Metal4 and the fixed unit two columns further in.
-    for column in (8, 10):
-        via(cell, "V4", column * PITCH + middle, 3 * PITCH + 0.1)
-    box(cell, "M4", 8 * PITCH + middle - 0.15, 3 * PITCH - 0.05, 10 * PITCH + middle + 0.15, 3 * PITCH + 0.25)
-
     # bottom plates leave on the outer side
     bottom = -RING - 2.5
     rows = {}
@@ -368,9 +363,6 @@ LOGIC = [
     ("pn", ("load_pd", 1.8, 0.13, "load", "done_b", "load_stack"), ("load_nd", 0.45, 0.13, "load", "done_b", "VSS")),
     ("pn", ("done_pa", 0.9, 0.13, "done_b", "armed0", "VDDD"), ("done_na", 0.9, 0.13, "done_b", "armed0", "done_stack")),
     ("pn", ("done_pd", 0.9, 0.13, "done_b", "decided", "VDDD"), ("done_nd", 0.9, 0.13, "done_stack", "decided", "VSS")),
-    ("pn", ("pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"), ("pass0_n", 0.3, 0.13, "stored0", "load", "rise_n")),
-    ("pn", ("out0_p", 1.8, 0.13, "Q0", "stored0", "VDDD"), ("out0_n", 0.9, 0.13, "Q0", "stored0", "VSS")),
-    ("exit", "Q0", "down"),
     ("p", "arm0_p", 1.8, 0.13, "arm0_stack1", "bit1_p_b", "VDDD"),
     ("p", "arm0_n", 1.8, 0.13, "arm0_stack1", "bit1_n_b", "VDDD"),
     ("p", "arm0_clock", 1.8, 0.13, "arm0_stack2", "clock_latch", "arm0_stack1"),
@@ -381,6 +373,9 @@ LOGIC = [
     ("pn", ("arm1_idle", 1.8, 0.13, "armed1", "decided", "arm1_stack2"), ("arm1_clear", 0.45, 0.13, "armed1", "clear", "VSS")),
     ("exit", "bit1_n_b", "up"),
     ("exit", "bit1_p_b", "up"),
+    ("pn", ("pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"), ("pass0_n", 0.3, 0.13, "stored0", "load", "rise_n")),
+    ("pn", ("out0_p", 1.8, 0.13, "Q0", "stored0", "VDDD"), ("out0_n", 0.9, 0.13, "Q0", "stored0", "VSS")),
+    ("exit", "Q0", "down"),
     ("pn", ("bit1_p_keep", 0.45, 0.13, "bit1_p_b", "bit1_n_b", "VDDD"), ("bit1_p_lock", 0.9, 0.13, "bit1_p_stack2", "bit1_n_b", "VSS")),
     ("pn", ("bit1_p_pre", 0.45, 0.13, "bit1_p_b", "convert", "VDDD"), ("bit1_p_rise", 0.9, 0.13, "bit1_p_b", "rise_p", "bit1_p_stack1")),
     ("n", "bit1_p_arm", 0.9, 0.13, "bit1_p_stack1", "armed1", "bit1_p_stack2"),
@@ -474,8 +469,8 @@ DRIVERS_N = [
     ("exit", "convert", "down"),
     ("exit", "clear", "down"),
     ("exit", "sample_b", "down"),
-    ("n", "drive_half_n", 0.3, 0.13, "bottom_half", "convert", "middle", "flip"),
-    ("p", "drive_half_m", 0.3, 0.13, "bottom_half", "clear", "middle", "flip"),
+    ("n", "drive_half_n", 1, 0.13, "bottom_half", "convert", "middle", "flip"),
+    ("p", "drive_half_m", 1, 0.13, "bottom_half", "clear", "middle", "flip"),
     ("p", "drive_half_p", 0.3, 0.13, "bottom_half", "sample_b", "VREFP", "flip"),
     ("exit", "bottom3_n", "up"),
     ("exit", "bottom2_n", "up"),
@@ -563,8 +558,8 @@ def block_verticals(block, x, y):
 P_X = 16.0
 AXIS = P_X + array_ports["top"][0] + 22.0
 N_X = 2 * AXIS - P_X
-CHANNEL = ["VREFP", "bit1_n_b", "VREFN", "bit2_n_b", "middle", "bit3_n_b", "bottom1_p", "bottom2_p", "bottom3_p",
-           "sample_b", "rise_p", "clear", "clock_latch", "convert", "clock_latch_b", "rise_n",
+CHANNEL = ["bit1_n_b", "bit2_n_b", "bit3_n_b", "bottom1_p", "bottom2_p", "bottom3_p", "sample_b", "clear", "convert",
+           "VREFP", "rise_p", "VREFN", "rise_n", "middle", "clock_latch", "clock_latch_b",
            "bit3_p_b", "bit2_p_b", "bit1_p_b"]
 CHANNEL_PITCH = 1.0       # leaves the long switching nets an empty gap to their neighbours
 
