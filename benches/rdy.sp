@@ -3,21 +3,23 @@ quantizer rdy delay and codes
 .param common={vdd-0.25}
 
 * SUPPLIES AND REFERENCES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Vrefp refp_source 0 1.1
+* The bench starts from zero with the supplies ramping in 1 ns and skips the operating point,
+* which Gear integration did not find at ss_cold.
+Vdda vdda 0 pwl(0 0 1n {vdd})
+Vddd vddd 0 pwl(0 0 1n {vddd})
+Vrefp refp_source 0 pwl(0 0 1n 1.1)
 Rrefp refp_source vrefp 50
-Vrefn refn_source 0 0.1
+Vrefn refn_source 0 pwl(0 0 1n 0.1)
 Rrefn refn_source vrefn 50
 
 * SAMPLING CLOCK
-* SMP starts high so that the operating point finds the SAR logic cleared.
-Vsmp smp_source 0 pulse({vddd} 0 25n 0.2n 0.2n 24.8n 50n)
+* SMP rises with the supplies, so the SAR logic is cleared before the first conversion.
+Vsmp smp_source 0 pulse(0 {vddd} 1n 0.2n 0.2n 23.8n 50n)
 Rsmp smp_source smp 50
 
 * INPUT
 * Half the difference on each side, one step of 1 LSB per clock from -8 to +8, the first clock repeated to settle
-Vcommon common 0 {common}
+Vcommon common 0 pwl(0 0 1n {common})
 Vhalf_p vqp_source common pwl(
 + 0 {-4*lsb}
 + 102n {-4*lsb} 103n {-3.5*lsb}
@@ -75,11 +77,11 @@ Xload_rdy load_rdy rdy vddd 0 sg13g2_inv_1
 .save v(smp) v(rdy) v(q3) v(q2) v(q1) v(q0) v(vddd)
 * The latch resolves 4 mV, below the default tolerance, so reltol is tightened.
 .option reltol=1e-4
-.tran 1n 900n
+.tran 1n 900n uic
 
 .control
 run
-let half = v(vddd)[0]/2
+let half = vecmax(v(vddd))/2
 let worst = 0
 let errors = 0
 let k = 1

@@ -36,21 +36,27 @@ Mdrive_half_p bottom_half sample_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1
 Mdrive_half_n bottom_half convert middle VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ passes the midpoint with the PMOS below
 Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ passes the midpoint with the NMOS above
 
-* LATCH, INTEGRATING STAGE
-Mtail source clock_latch VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow tail, integration gain for the offset
-Minput_p fall_p top_p source VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2, 2.8 mV offset sigma from the pair
-Minput_n fall_n top_n source VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 um2, 2.8 mV offset sigma from the pair
+* STRONGARM LATCH
+* The tail limits the current, so the input pair integrates long enough that the cross-coupled
+* NMOS pair enters with about a third of its own mismatch (0.41 of a gate shift at tt).
+Mtail source clock_latch VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ current-limited tail; 0.5 um wide gave RDY at 13.3 ns at ss
+Minput_p fall_p top_p source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
+Minput_n fall_n top_n source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
+Mcross_np out_p out_n fall_p VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 um2, second offset term after the inputs
+Mcross_nn out_n out_p fall_n VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 um2, second offset term after the inputs
+Mcross_pp out_p out_n VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ enters late, 0.02 of its gate shift reaches the input
+Mcross_pn out_n out_p VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as Mcross_pp
 Mreset_p fall_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 Mreset_n fall_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
+Mreset_out_p out_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
+Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 
-* LATCH, REGENERATIVE STAGE
-Mtail_latch supply clock_latch_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration current
-Mcross_pp rise_p rise_n supply VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
-Mcross_pn rise_n rise_p supply VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
-Mcross_np rise_p rise_n VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
-Mcross_nn rise_n rise_p VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum for matching
-Mrelease_p rise_p fall_p VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds rise_p low until fall_p drops
-Mrelease_n rise_n fall_n VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds rise_n low until fall_n drops
+* LATCH OUTPUTS
+* The outputs rest high and the winning side falls, so rise_p rises when top_p wins.
+Mrise_pp rise_p out_p VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ three bit stacks, the idle gate and a pass gate
+Mrise_pn rise_p out_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half the PMOS
+Mrise_np rise_n out_n VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ same as rise_p
+Mrise_nn rise_n out_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ same as rise_p
 
 * SAMPLE PHASES
 Msample_b_p sample_b SMP VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives both sampling switches
@@ -73,9 +79,9 @@ Mdecided_n decided idle VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p
 * LATCH CLOCK
 * The clock fires while converting and the latch is idle, and stays on after the last
 * decision, so the latch holds the LSB until sampling starts.
-Mclock_b_pc clock_latch_b convert VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter and the regeneration tail
-Mclock_b_pi clock_stack_p idle VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter and the regeneration tail
-Mclock_b_pa clock_latch_b armed0 clock_stack_p VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter and the regeneration tail
+Mclock_b_pc clock_latch_b convert VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter
+Mclock_b_pi clock_stack_p idle VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter
+Mclock_b_pa clock_latch_b armed0 clock_stack_p VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the clock inverter
 Mclock_b_nc clock_latch_b convert clock_stack_n VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked
 Mclock_b_ni clock_stack_n idle VSS VSS sg13_lv_nmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow, leaves time to arm the next bit
 Mclock_b_na clock_stack_n armed0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked
@@ -183,7 +189,7 @@ Mready_b_pr ready_b RDY ready_b_up VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0
 Mready_b_nl ready_b load VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 Mready_b_ns ready_b SMP ready_b_down VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ stacked pair
 Mready_b_nr ready_b_down RDY VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow rise, RDY after the Q outputs
+Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ slow rise, RDY after the Q outputs at ff
 Mready_n RDY ready_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ output wire and one gate
 
 * WIRE ESTIMATES
