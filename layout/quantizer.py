@@ -134,7 +134,7 @@ def active_top(kind, width, length):
 # the channel, listed bottom up, and every terminal drops a Metal3 stub onto its track. A net
 # leaves the block on Metal4 at an exit slot.
 class Block:
-    def __init__(self, name, well, sequence, order):
+    def __init__(self, name, well, sequence, order, pack=True, split=False, shields=()):
         self.cell = layout.create_cell(name)
         entries = [(item[0], item[1:]) for item in sequence if item[0] in ("p", "n")]
         entries += [(kind, entry) for item in sequence if item[0] == "pn" for kind, entry in zip("pn", item[1:])]
@@ -146,6 +146,9 @@ class Block:
         # slots along the row
         x, slots, reach = 1.2, [], {}
         for item in sequence:
+            if item[0] == "gap":
+                x += item[1]
+                continue
             if item[0] in ("tie", "exit"):
                 slots.append((item, x + 0.6, []))
                 reach.setdefault(item[1], []).append(x + 0.6)
@@ -173,8 +176,8 @@ class Block:
 
         # Tracks are filled bottom up in the listed order. A net drops to the lowest track above
         # every earlier net whose span it overlaps, so nets with disjoint spans share a track.
-        level = {}
-        for net in order:
+        level = {} if pack else {net: index for index, net in enumerate(order)}
+        for net in order if pack else []:
             low, high = min(reach[net]), max(reach[net])
             level[net] = max([level[other] + 1 for other in level
                               if min(reach[other]) < high + 0.8 and low < max(reach[other]) + 0.8] + [0])
@@ -222,6 +225,8 @@ class Block:
                     via(self.cell, "V2", column, y)
                     landed.append((net, column))
 
+        for net in shields:
+            reach[net] += [1.2, self.width - 1.2]
         for net, spots in reach.items():
             y = self.tracks[net]
             box(self.cell, "M2", min(spots) - 0.155, y - 0.1, max(spots) + 0.155, y + 0.1)
@@ -239,9 +244,12 @@ class Block:
             square(self.cell, "CONT", contact, p_low + 0.25, 0.08)
             square(self.cell, "CONT", contact, n_high - 0.25, 0.08)
             contact += 0.4
+        # A split block has its well rail reached at the right end and VSS at the left end only,
+        # so a Metal4 drop from one rail clears the other.
         self.rails = {well: p_low + 0.25, "VSS": n_high - 0.25}
-        for rail_y in self.rails.values():
-            for rail_x in (0.6, self.width - 0.6):
+        ends = {well: (self.width - 0.6,), "VSS": (0.6,)} if split else {well: (0.6, self.width - 0.6), "VSS": (0.6, self.width - 0.6)}
+        for net, rail_y in self.rails.items():
+            for rail_x in ends[net]:
                 stack(self.cell, rail_x, rail_y, "M1", "M4")
 
     def exit(self, net, direction, index=0):
@@ -343,7 +351,7 @@ LOGIC = [
     ("pn", ("ready_b_pl", 1.8, 0.13, "ready_b_up", "load", "VDDD"), ("ready_b_nl", 0.45, 0.13, "ready_b", "load", "VSS")),
     ("pn", ("ready_b_ps", 1.8, 0.13, "ready_b", "SMP", "ready_b_up"), ("ready_b_ns", 0.9, 0.13, "ready_b", "SMP", "ready_b_down")),
     ("pn", ("ready_b_pr", 1.8, 0.13, "ready_b", "RDY", "ready_b_up"), ("ready_b_nr", 0.9, 0.13, "ready_b_down", "RDY", "VSS")),
-    ("p", "ready_p", 0.9, 0.8, "RDY", "ready_b", "VDDD"),
+    ("p", "ready_p", 0.9, 0.5, "RDY", "ready_b", "VDDD"),
     ("n", "ready_n", 0.45, 0.13, "RDY", "ready_b", "VSS"),
     ("exit", "RDY", "down"),
     ("pn", ("pass3_p", 0.9, 0.13, "stored3", "load_b", "bottom3_p"), ("pass3_n", 0.9, 0.13, "stored3", "load", "bottom3_p")),
@@ -400,7 +408,6 @@ LOGIC = [
     ("pn", ("clock_p", 3, 0.13, "clock_latch", "clock_latch_b", "VDDD"), ("clock_n", 3, 0.13, "clock_latch", "clock_latch_b", "VSS")),
     ("exit", "rise_p", "up"),
     ("exit", "clock_latch", "up"),
-    ("exit", "clock_latch_b", "up"),
     ("exit", "rise_n", "up"),
     ("pn", ("idle_p1", 0.9, 0.13, "idle_stack", "rise_p", "VDDD"), ("idle_np", 0.45, 0.13, "idle", "rise_p", "VSS")),
     ("pn", ("idle_p2", 0.9, 0.13, "idle", "rise_n", "idle_stack"), ("idle_nn", 0.45, 0.13, "idle", "rise_n", "VSS")),
@@ -482,34 +489,48 @@ DRIVERS_N_TRACKS = ["VREFP", "VREFN", "middle", "sample_b", "clear", "convert", 
 
 # LATCH
 # The input pair is split into halves placed A B B A about the axis, with a dummy at each end.
+# The tracks are mirror images about the clock, so each side of the latch sees the same
+# neighbours, and the two outer ones are VSS shields.
 LATCH = [
-    ("n", "release_p", 1, 0.3, "rise_p", "fall_p", "VSS"),
-    ("p", "reset_p", 1, 0.13, "fall_p", "clock_latch", "VDDA"),
-    ("n", "cross_np", 1, 0.3, "rise_p", "rise_n", "VSS"),
-    ("p", "cross_pp", 1, 0.3, "rise_p", "rise_n", "supply"),
     ("exit", "top_p", "up"),
+    ("p", "reset_out_p", 1, 0.13, "out_p", "clock_latch", "VDDA"),
+    ("p", "cross_pp", 1, 0.3, "out_p", "out_n", "VDDA"),
+    ("p", "reset_p", 1, 0.13, "fall_p", "clock_latch", "VDDA"),
+    ("n", "cross_np", 2, 0.5, "out_p", "out_n", "fall_p"),
     ("tie", "VSS"),
-    ("n", "input_dummy_p", 4, 0.5, "source", "VSS", "source"),
-    ("n", "input_p", 4, 0.5, "fall_p", "top_p", "source"),
-    ("n", "input_n", 4, 0.5, "fall_n", "top_n", "source"),
-    ("exit", "rise_p", "down"),
+    ("n", "input_dummy_p", 6, 0.5, "source", "VSS", "source"),
+    ("n", "input_p", 6, 0.5, "fall_p", "top_p", "source"),
+    ("n", "input_n", 6, 0.5, "fall_n", "top_n", "source"),
+    ("exit", "out_p", "down"),
+    ("n", "tail", 1, 1, "source", "clock_latch", "VSS"),
     ("exit", "clock_latch", "down"),
-    ("p", "tail_latch", 2, 0.13, "supply", "clock_latch_b", "VDDA"),
-    ("n", "tail", 0.5, 1, "source", "clock_latch", "VSS"),
-    ("exit", "clock_latch_b", "down"),
-    ("exit", "rise_n", "down"),
-    ("n", "input_n", 4, 0.5, "fall_n", "top_n", "source", "flip"),
-    ("n", "input_p", 4, 0.5, "fall_p", "top_p", "source", "flip"),
-    ("n", "input_dummy_n", 4, 0.5, "source", "VSS", "source", "flip"),
-    ("tie", "VSS"),
-    ("exit", "top_n", "up"),
-    ("p", "cross_pn", 1, 0.3, "rise_n", "rise_p", "supply", "flip"),
-    ("n", "cross_nn", 1, 0.3, "rise_n", "rise_p", "VSS", "flip"),
+    ("exit", "out_n", "down"),
+    ("n", "input_n", 6, 0.5, "fall_n", "top_n", "source", "flip"),
+    ("n", "input_p", 6, 0.5, "fall_p", "top_p", "source", "flip"),
+    ("n", "input_dummy_n", 6, 0.5, "source", "VSS", "source", "flip"),
+    ("tie", "shield"),
+    ("n", "cross_nn", 2, 0.5, "out_n", "out_p", "fall_n", "flip"),
     ("p", "reset_n", 1, 0.13, "fall_n", "clock_latch", "VDDA", "flip"),
-    ("n", "release_n", 1, 0.3, "rise_n", "fall_n", "VSS", "flip"),
+    ("p", "cross_pn", 1, 0.3, "out_n", "out_p", "VDDA", "flip"),
+    ("p", "reset_out_n", 1, 0.13, "out_n", "clock_latch", "VDDA", "flip"),
+    ("exit", "top_n", "up"),
 ]
-LATCH_TRACKS = ["VSS", "top_p", "top_n", "source", "fall_p", "fall_n", "clock_latch", "clock_latch_b",
-                "supply", "rise_p", "rise_n"]
+LATCH_TRACKS = ["source", "VSS", "out_p", "fall_p", "top_p", "clock_latch", "top_n", "fall_n", "out_n", "shield"]
+
+
+def latch_outputs(inner):
+    return [
+        ("exit", "rise_p", "down"),
+        ("pn", ("rise_pp", 0.6, 0.13, "rise_p", "out_p", "VDDD"), ("rise_pn", 0.3, 0.13, "rise_p", "out_p", "VSS")),
+        ("exit", "out_p", "up"),
+        ("gap", inner),
+        ("exit", "out_n", "up"),
+        ("pn", ("rise_np", 0.6, 0.13, "rise_n", "out_n", "VDDD", "flip"), ("rise_nn", 0.3, 0.13, "rise_n", "out_n", "VSS", "flip")),
+        ("exit", "rise_n", "down"),
+    ]
+
+
+LATCH_OUTPUT_TRACKS = ["rise_p", "out_p", "out_n", "rise_n"]
 
 # SAMPLING SWITCHES
 SWITCHES = [
@@ -529,7 +550,9 @@ array, array_ports, array_box = build_array()
 logic = Block("quantizer_logic", "VDDD", LOGIC, LOGIC_TRACKS)
 drivers_p = Block("quantizer_drivers_p", "VDDA", DRIVERS_P, DRIVERS_P_TRACKS)
 drivers_n = Block("quantizer_drivers_n", "VDDA", DRIVERS_N, DRIVERS_N_TRACKS)
-latch = Block("quantizer_latch", "VDDA", LATCH, LATCH_TRACKS)
+latch = Block("quantizer_latch", "VDDA", LATCH, LATCH_TRACKS, pack=False, shields=("VSS", "shield"))
+inner = latch.exit("out_n", "down") - latch.exit("out_p", "down") - 1.2
+outputs = Block("quantizer_latch_outputs", "VDDD", latch_outputs(inner), LATCH_OUTPUT_TRACKS, split=True)
 switches = Block("quantizer_switches", "VDDA", SWITCHES, SWITCHES_TRACKS)
 verticals = []
 
@@ -559,7 +582,7 @@ P_X = 16.0
 AXIS = P_X + array_ports["top"][0] + 22.0
 N_X = 2 * AXIS - P_X
 CHANNEL = ["bit1_n_b", "bit2_n_b", "bit3_n_b", "bottom1_p", "bottom2_p", "bottom3_p", "sample_b", "clear", "convert",
-           "VREFP", "rise_p", "VREFN", "rise_n", "middle", "clock_latch", "clock_latch_b",
+           "VREFP", "rise_p", "VREFN", "rise_n", "middle", "clock_latch",
            "bit3_p_b", "bit2_p_b", "bit1_p_b"]
 CHANNEL_PITCH = 1.0       # leaves the long switching nets an empty gap to their neighbours
 
@@ -574,9 +597,11 @@ drivers_n_y = driver_base - drivers_n.bottom
 array_y = grid(max(drivers_p_y + drivers_p.top, drivers_n_y + drivers_n.top, driver_base + 13.2) + 9.8)
 plate_y = array_y + array_ports["top"][1]
 latch_x, latch_y = grid(AXIS - latch.width / 2), plate_y - 2.0 - latch.top
+outputs_x = latch_x + latch.exit("out_p", "down") - outputs.exit("out_p", "up")
+outputs_y = latch_y + latch.bottom - 1.0 - outputs.top
 switches_x, switches_y = grid(AXIS - switches.width / 2), plate_y + 2.0 - switches.bottom
 placed = [(drivers_p, drivers_p_x, drivers_p_y), (drivers_n, drivers_n_x, drivers_n_y),
-          (latch, latch_x, latch_y), (switches, switches_x, switches_y)]
+          (latch, latch_x, latch_y), (outputs, outputs_x, outputs_y), (switches, switches_x, switches_y)]
 for block, x, y in placed:
     place(top, block.cell, x, y)
     block_verticals(block, x, y)
@@ -649,6 +674,11 @@ for net, points in stubs.items():
         via(top, "V4", x, y)
     horizontal("M5", min(x for x, _ in points) - 0.2, max(x for x, _ in points) + 0.2, y)
 
+# LATCH OUTPUTS
+for net in ("out_p", "out_n"):
+    x = latch_x + latch.exit(net, "down")
+    vertical("M4", net, x, outputs_y + outputs.top, latch_y + latch.bottom)
+
 # TOP PLATES
 for sign, array_x, net in ((1, P_X, "top_p"), (-1, N_X, "top_n")):
     start = array_x + sign * array_ports["top"][0]
@@ -699,6 +729,9 @@ x, y = latch_x + 0.6, latch_y + latch.rails["VSS"]
 corner_x = P_X + (COLUMNS - 1) * PITCH + RING + UNIT + 1.6
 via(top, "V4", x, y)
 horizontal("M5", corner_x - 0.3, x + 0.3, y, 0.6)
+x, y = outputs_x + 0.6, outputs_y + outputs.rails["VSS"]
+via(top, "V4", x, y)
+horizontal("M5", corner_x - 0.3, x + 0.3, y, 0.6)
 box(top, "M5", corner_x - 0.3, y - 0.3, corner_x + 0.3, array_y - RING - 1.6)
 tie_vdda(latch_x + 0.6, latch_y + latch.rails["VDDA"], latch_x - 0.05, latch_x + 1.65, strap_low + 0.5)
 x, y = switches_x + 0.6, switches_y + switches.rails["VSS"]
@@ -706,6 +739,9 @@ via(top, "V4", x, y)
 horizontal("M5", P_X + (COLUMNS - 1) * PITCH + RING + 0.3, x + 0.3, y, 0.6)
 tie_vdda(switches_x + 0.6, switches_y + switches.rails["VDDA"], switches_x - 0.25, switches_x + 1.45, strap_low + 0.5)
 
+x, y = outputs_x + outputs.width - 0.6, logic_y + logic.rails["VDDD"]
+stack(top, x, y, "M1", "M4")
+vertical("M4", "VDDD", x, y, outputs_y + outputs.rails["VDDD"])
 x, y = logic_x + logic.width - 0.6, logic_y + logic.rails["VDDD"]
 horizontal("M4", x, x + 1.35, y)
 vertical("M4", "VDDD", x + 1.2, 0, y)
