@@ -489,8 +489,8 @@ DRIVERS_N_TRACKS = ["VREFP", "VREFN", "middle", "sample_b", "clear", "convert", 
 
 # LATCH
 # The input pair is split into halves placed A B B A about the axis, with a dummy at each end.
-# The tracks are mirror images about the clock, so each side of the latch sees the same
-# neighbours, and the two outer ones are VSS shields.
+# Each pair of differential nets runs on adjacent tracks between VSS shields, so both sides
+# see the same neighbours and the clock couples to neither input.
 LATCH = [
     ("exit", "top_p", "up"),
     ("p", "reset_out_p", 1, 0.13, "out_p", "clock_latch", "VDDA"),
@@ -500,12 +500,15 @@ LATCH = [
     ("tie", "VSS"),
     ("n", "input_dummy_p", 6, 0.5, "source", "VSS", "source"),
     ("n", "input_p", 6, 0.5, "fall_p", "top_p", "source"),
-    ("n", "input_n", 6, 0.5, "fall_n", "top_n", "source"),
-    ("exit", "out_p", "down"),
-    ("n", "tail", 1, 1, "source", "clock_latch", "VSS"),
-    ("exit", "clock_latch", "down"),
-    ("exit", "out_n", "down"),
     ("n", "input_n", 6, 0.5, "fall_n", "top_n", "source", "flip"),
+    ("exit", "clock_latch", "down"),
+    ("exit", "out_p", "down"),
+    ("tie", "guard"),
+    ("n", "tail", 1, 1, "source", "clock_latch", "VSS"),
+    ("tie", "cover"),
+    ("exit", "out_n", "down"),
+    ("exit", "clock_latch", "down"),
+    ("n", "input_n", 6, 0.5, "fall_n", "top_n", "source"),
     ("n", "input_p", 6, 0.5, "fall_p", "top_p", "source", "flip"),
     ("n", "input_dummy_n", 6, 0.5, "source", "VSS", "source", "flip"),
     ("tie", "shield"),
@@ -515,7 +518,8 @@ LATCH = [
     ("p", "reset_out_n", 1, 0.13, "out_n", "clock_latch", "VDDA", "flip"),
     ("exit", "top_n", "up"),
 ]
-LATCH_TRACKS = ["source", "VSS", "out_p", "fall_p", "top_p", "clock_latch", "top_n", "fall_n", "out_n", "shield"]
+LATCH_TRACKS = ["source", "clock_latch", "VSS", "top_p", "top_n", "shield", "fall_p", "fall_n", "guard", "out_p", "out_n",
+                "cover"]
 
 
 def latch_outputs(inner):
@@ -550,7 +554,7 @@ array, array_ports, array_box = build_array()
 logic = Block("quantizer_logic", "VDDD", LOGIC, LOGIC_TRACKS)
 drivers_p = Block("quantizer_drivers_p", "VDDA", DRIVERS_P, DRIVERS_P_TRACKS)
 drivers_n = Block("quantizer_drivers_n", "VDDA", DRIVERS_N, DRIVERS_N_TRACKS)
-latch = Block("quantizer_latch", "VDDA", LATCH, LATCH_TRACKS, pack=False, shields=("VSS", "shield"))
+latch = Block("quantizer_latch", "VDDA", LATCH, LATCH_TRACKS, pack=False, shields=("VSS", "shield", "guard", "cover"))
 inner = latch.exit("out_n", "down") - latch.exit("out_p", "down") - 1.2
 outputs = Block("quantizer_latch_outputs", "VDDD", latch_outputs(inner), LATCH_OUTPUT_TRACKS, split=True)
 switches = Block("quantizer_switches", "VDDA", SWITCHES, SWITCHES_TRACKS)
@@ -594,9 +598,13 @@ drivers_p_x = P_X + EDGE["half"] - drivers_p.exit("VREFN", "up")
 drivers_p_y = driver_base - drivers_p.bottom
 drivers_n_x = N_X - EDGE["bit3"] - drivers_n.exit("bottom3_n", "up")
 drivers_n_y = driver_base - drivers_n.bottom
-array_y = grid(max(drivers_p_y + drivers_p.top, drivers_n_y + drivers_n.top, driver_base + 13.2) + 9.8)
+latch_height = latch.top - latch.bottom + 1.0 + outputs.top - outputs.bottom
+array_y = grid(max(drivers_p_y + drivers_p.top + 9.8, drivers_n_y + drivers_n.top + 9.8, driver_base + 23.0,
+                   driver_base + 5.5 + latch_height - array_ports["top"][1] + 2.0))
 plate_y = array_y + array_ports["top"][1]
-latch_x, latch_y = grid(AXIS - latch.width / 2), plate_y - 2.0 - latch.top
+# The tail sits on the axis, where the wire to the sampling switches passes over it.
+latch_x = grid(AXIS - (latch.exit("out_p", "down") + latch.exit("out_n", "down")) / 2)
+latch_y = plate_y - 2.0 - latch.top
 outputs_x = latch_x + latch.exit("out_p", "down") - outputs.exit("out_p", "up")
 outputs_y = latch_y + latch.bottom - 1.0 - outputs.top
 switches_x, switches_y = grid(AXIS - switches.width / 2), plate_y + 2.0 - switches.bottom
@@ -733,7 +741,14 @@ x, y = outputs_x + 0.6, outputs_y + outputs.rails["VSS"]
 via(top, "V4", x, y)
 horizontal("M5", corner_x - 0.3, x + 0.3, y, 0.6)
 box(top, "M5", corner_x - 0.3, y - 0.3, corner_x + 0.3, array_y - RING - 1.6)
-tie_vdda(latch_x + 0.6, latch_y + latch.rails["VDDA"], latch_x - 0.05, latch_x + 1.65, strap_low + 0.5)
+# The latch's VDDA comes down a TopMetal1 strip held 1.7 um clear of the P array's ring.
+x, y = latch_x + 0.6, latch_y + latch.rails["VDDA"]
+strip_x = P_X + (COLUMNS - 1) * PITCH + RING + 3.4
+via_x = max(x, strip_x + 0.85)
+via(top, "V4", x, y)
+horizontal("M5", x - 0.31, via_x + 0.31, y, 0.62)
+square(top, "TV1", via_x, y, 0.21)
+box(top, "TM1", via_x - 0.85, y - 0.85, via_x + 0.85, strap_low + 0.5)
 x, y = switches_x + 0.6, switches_y + switches.rails["VSS"]
 via(top, "V4", x, y)
 horizontal("M5", P_X + (COLUMNS - 1) * PITCH + RING + 0.3, x + 0.3, y, 0.6)
