@@ -55,10 +55,10 @@ Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 
 * LATCH OUTPUTS
 * The outputs rest high and the winning side falls, so rise_p rises when top_p wins.
-Mrise_pp rise_p out_p VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ three bit stacks, the idle gate and a pass gate
-Mrise_pn rise_p out_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half the PMOS
-Mrise_np rise_n out_n VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ same as rise_p
-Mrise_nn rise_n out_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ same as rise_p
+Mrise_pp rise_p out_p VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ three bit stacks, the idle gate, a pass gate and about 30 fF of drawn wire
+Mrise_pn rise_p out_p VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ half the PMOS
+Mrise_np rise_n out_n VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ same as rise_p
+Mrise_nn rise_n out_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ same as rise_p
 
 * SAMPLE PHASES
 Msample_b_p sample_b SMP VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ drives both sampling switches and about 30 fF of wire

@@ -525,11 +525,11 @@ LATCH_TRACKS = ["source", "clock_latch", "VSS", "top_p", "top_n", "shield", "fal
 def latch_outputs(inner):
     return [
         ("exit", "rise_p", "down"),
-        ("pn", ("rise_pp", 0.6, 0.13, "rise_p", "out_p", "VDDD"), ("rise_pn", 0.3, 0.13, "rise_p", "out_p", "VSS")),
+        ("pn", ("rise_pp", 1.8, 0.13, "rise_p", "out_p", "VDDD"), ("rise_pn", 0.9, 0.13, "rise_p", "out_p", "VSS")),
         ("exit", "out_p", "up"),
         ("gap", inner),
         ("exit", "out_n", "up"),
-        ("pn", ("rise_np", 0.6, 0.13, "rise_n", "out_n", "VDDD", "flip"), ("rise_nn", 0.3, 0.13, "rise_n", "out_n", "VSS", "flip")),
+        ("pn", ("rise_np", 1.8, 0.13, "rise_n", "out_n", "VDDD", "flip"), ("rise_nn", 0.9, 0.13, "rise_n", "out_n", "VSS", "flip")),
         ("exit", "rise_n", "down"),
     ]
 
