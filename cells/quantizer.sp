@@ -50,8 +50,8 @@ Mcross_pp out_p out_n VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.
 Mcross_pn out_n out_p VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as Mcross_pp
 Mreset_p fall_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 Mreset_n fall_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
-Mreset_out_p out_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
-Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
+Mreset_out_p out_p clock_latch VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ recharges the output, its inverter and the drawn wire within the logic loop
+Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ recharges the output, its inverter and the drawn wire within the logic loop
 
 * LATCH OUTPUTS
 * The outputs rest high and the winning side falls, so rise_p rises when top_p wins.
@@ -71,8 +71,8 @@ Mconvert_n convert clear VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p
 * LATCH STATE
 * Both latch outputs rise a little together before they split; the NOR threshold sits
 * above that common rise.
-Midle_p1 idle_stack rise_p VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 15 fF of wire into the clock stacks
-Midle_p2 idle rise_n idle_stack VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 15 fF of wire into the clock stacks
+Midle_p1 idle_stack rise_p VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ series pair, raises idle quickly after the latch resets
+Midle_p2 idle rise_n idle_stack VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ series pair, raises idle quickly after the latch resets
 Midle_np idle rise_p VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 15 fF of wire into the clock stacks
 Midle_nn idle rise_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 15 fF of wire into the clock stacks
 Mdecided_p decided idle VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 30 fF of wire to the arming stacks and the load logic

@@ -409,8 +409,8 @@ LOGIC = [
     ("exit", "rise_p", "up"),
     ("exit", "clock_latch", "up"),
     ("exit", "rise_n", "up"),
-    ("pn", ("idle_p1", 1.8, 0.13, "idle_stack", "rise_p", "VDDD"), ("idle_np", 0.9, 0.13, "idle", "rise_p", "VSS")),
-    ("pn", ("idle_p2", 1.8, 0.13, "idle", "rise_n", "idle_stack"), ("idle_nn", 0.9, 0.13, "idle", "rise_n", "VSS")),
+    ("pn", ("idle_p1", 3.6, 0.13, "idle_stack", "rise_p", "VDDD"), ("idle_np", 0.9, 0.13, "idle", "rise_p", "VSS")),
+    ("pn", ("idle_p2", 3.6, 0.13, "idle", "rise_n", "idle_stack"), ("idle_nn", 0.9, 0.13, "idle", "rise_n", "VSS")),
     ("pn", ("decided_p", 2.7, 0.13, "decided", "idle", "VDDD"), ("decided_n", 2.7, 0.13, "decided", "idle", "VSS")),
     ("pn", ("bit3_p_keep", 0.9, 0.13, "bit3_p_b", "bit3_n_b", "VDDD"), ("bit3_p_lock", 1.8, 0.13, "bit3_p_stack", "bit3_n_b", "VSS")),
     ("pn", ("bit3_p_pre", 0.9, 0.13, "bit3_p_b", "convert", "VDDD"), ("bit3_p_rise", 1.8, 0.13, "bit3_p_b", "rise_p", "bit3_p_stack")),
@@ -493,7 +493,7 @@ DRIVERS_N_TRACKS = ["VREFP", "VREFN", "middle", "sample_b", "clear", "convert", 
 # see the same neighbours and the clock couples to neither input.
 LATCH = [
     ("exit", "top_p", "up"),
-    ("p", "reset_out_p", 1, 0.13, "out_p", "clock_latch", "VDDA"),
+    ("p", "reset_out_p", 2, 0.13, "out_p", "clock_latch", "VDDA"),
     ("p", "cross_pp", 1, 0.3, "out_p", "out_n", "VDDA"),
     ("p", "reset_p", 1, 0.13, "fall_p", "clock_latch", "VDDA"),
     ("n", "cross_np", 2, 0.5, "out_p", "out_n", "fall_p"),
@@ -515,7 +515,7 @@ LATCH = [
     ("n", "cross_nn", 2, 0.5, "out_n", "out_p", "fall_n", "flip"),
     ("p", "reset_n", 1, 0.13, "fall_n", "clock_latch", "VDDA", "flip"),
     ("p", "cross_pn", 1, 0.3, "out_n", "out_p", "VDDA", "flip"),
-    ("p", "reset_out_n", 1, 0.13, "out_n", "clock_latch", "VDDA", "flip"),
+    ("p", "reset_out_n", 2, 0.13, "out_n", "clock_latch", "VDDA", "flip"),
     ("exit", "top_n", "up"),
 ]
 LATCH_TRACKS = ["source", "clock_latch", "VSS", "top_p", "top_n", "shield", "fall_p", "fall_n", "guard", "out_p", "out_n",
