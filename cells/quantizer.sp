@@ -39,7 +39,7 @@ Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p a
 * STRONGARM LATCH
 * The tail limits the current, so the input pair integrates long enough that the cross-coupled
 * NMOS pair enters with about a third of its own mismatch (0.41 of a gate shift at tt).
-Mtail source clock_latch VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ current-limited tail; 0.5 um wide gave RDY at 13.3 ns at ss
+Mtail source clock_latch VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ current-limited tail, widened from 1 um so that RDY meets 15 ns at ss with the drawn load on the outputs
 Minput_p fall_p top_p source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
 Minput_n fall_n top_n source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
 Minput_dummy_p source VSS source VSS sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ end dummy of the drawn pair, as wide as one half
@@ -55,144 +55,144 @@ Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0
 
 * LATCH OUTPUTS
 * The outputs rest high and the winning side falls, so rise_p rises when top_p wins.
-Mrise_pp rise_p out_p VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ three bit stacks, the idle gate, a pass gate and about 30 fF of drawn wire
-Mrise_pn rise_p out_p VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ half the PMOS
-Mrise_np rise_n out_n VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ same as rise_p
-Mrise_nn rise_n out_n VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ same as rise_p
+Mrise_pp rise_p out_p VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ three bit stacks, the idle gate, a pass gate and about 30 fF of drawn wire
+Mrise_pn rise_p out_p VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ half the PMOS
+Mrise_np rise_n out_n VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ same as rise_p
+Mrise_nn rise_n out_n VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ same as rise_p
 
 * SAMPLE PHASES
-Msample_b_p sample_b SMP VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ drives both sampling switches and about 30 fF of wire
-Msample_b_n sample_b SMP VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ drives both sampling switches and about 30 fF of wire
-Mclear_p clear sample_b VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 30 fF of wire to the arming pulldowns and the half step
-Mclear_n clear sample_b VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 30 fF of wire to the arming pulldowns and the half step
-Mconvert_p convert clear VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 35 fF of wire across the precharge devices
-Mconvert_n convert clear VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 35 fF of wire across the precharge devices
+Msample_b_p sample_b SMP VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ drives both sampling switches and about 30 fF of wire
+Msample_b_n sample_b SMP VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ drives both sampling switches and about 30 fF of wire
+Mclear_p clear sample_b VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 30 fF of wire to the arming pulldowns and the half step
+Mclear_n clear sample_b VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 30 fF of wire to the arming pulldowns and the half step
+Mconvert_p convert clear VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 35 fF of wire across the precharge devices
+Mconvert_n convert clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 35 fF of wire across the precharge devices
 
 * LATCH STATE
 * Both latch outputs rise a little together before they split; the NOR threshold sits
 * above that common rise.
-Midle_p1 idle_stack rise_p VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ series pair, raises idle quickly after the latch resets
-Midle_p2 idle rise_n idle_stack VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ series pair, raises idle quickly after the latch resets
-Midle_np idle rise_p VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 15 fF of wire into the clock stacks
-Midle_nn idle rise_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 15 fF of wire into the clock stacks
-Mdecided_p decided idle VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 30 fF of wire to the arming stacks and the load logic
-Mdecided_n decided idle VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ fast fall opens the arming window before the clock refires
+Midle_p1 idle_stack rise_p VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ series pair, raises idle quickly after the latch resets
+Midle_p2 idle rise_n idle_stack VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ series pair, raises idle quickly after the latch resets
+Midle_np idle rise_p VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 15 fF of wire into the clock stacks
+Midle_nn idle rise_n VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 15 fF of wire into the clock stacks
+Mdecided_p decided idle VDDD VDDD sg13_lv_pmos w=4.05u l=0.13u as=1.377p ad=1.377p ps=8.78u pd=8.78u $ about 30 fF of wire to the arming stacks and the load logic
+Mdecided_n decided idle VSS VSS sg13_lv_nmos w=4.05u l=0.13u as=1.377p ad=1.377p ps=8.78u pd=8.78u $ fast fall opens the arming window before the clock refires
 
 * LATCH CLOCK
 * The clock fires while converting and the latch is idle, and stays on after the last
 * decision, so the latch holds the LSB until sampling starts.
-Mclock_b_pc clock_latch_b convert VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ about 25 fF of wire on clock_latch_b
-Mclock_b_pi clock_stack_p idle VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ about 25 fF of wire on clock_latch_b
-Mclock_b_pa clock_latch_b armed0 clock_stack_p VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ about 25 fF of wire on clock_latch_b
-Mclock_b_nc clock_latch_b convert clock_stack_n VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 25 fF of wire on clock_latch_b
-Mclock_b_ni clock_stack_n idle VSS VSS sg13_lv_nmos w=0.9u l=0.4u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ slow, leaves time to arm the next bit
-Mclock_b_na clock_stack_n armed0 VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 25 fF of wire on clock_latch_b
-Mclock_p clock_latch clock_latch_b VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ latch tail, reset gates and about 40 fF of wire
-Mclock_n clock_latch clock_latch_b VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ latch tail, reset gates and about 40 fF of wire
+Mclock_b_pc clock_latch_b convert VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire on clock_latch_b
+Mclock_b_pi clock_stack_p idle VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire on clock_latch_b
+Mclock_b_pa clock_latch_b armed0 clock_stack_p VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire on clock_latch_b
+Mclock_b_nc clock_latch_b convert clock_stack_n VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 25 fF of wire on clock_latch_b
+Mclock_b_ni clock_stack_n idle VSS VSS sg13_lv_nmos w=1.35u l=0.4u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ slow, leaves time to arm the next bit
+Mclock_b_na clock_stack_n armed0 VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 25 fF of wire on clock_latch_b
+Mclock_p clock_latch clock_latch_b VDDD VDDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ latch tail, reset gates and about 40 fF of wire
+Mclock_n clock_latch clock_latch_b VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ latch tail, reset gates and about 40 fF of wire
 
 * MSB
 * Each bit is a pair of dynamic nodes precharged while sampling. The winning side pulls its
 * node low, which cuts the other stack and turns on the keeper of the other node.
-Mbit3_p_pre bit3_p_b convert VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ recharges about 30 fF of wire within the sampling phase
-Mbit3_p_keep bit3_p_b bit3_n_b VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ holds the losing side high against the coupling of its wire
-Mbit3_p_rise bit3_p_b rise_p bit3_p_stack VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit3_p_lock bit3_p_stack bit3_n_b VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit3_n_pre bit3_n_b convert VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ recharges about 30 fF of wire within the sampling phase
-Mbit3_n_keep bit3_n_b bit3_p_b VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ holds the losing side high against the coupling of its wire
-Mbit3_n_rise bit3_n_b rise_n bit3_n_stack VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit3_n_lock bit3_n_stack bit3_p_b VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
+Mbit3_p_pre bit3_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
+Mbit3_p_keep bit3_p_b bit3_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
+Mbit3_p_rise bit3_p_b rise_p bit3_p_stack VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit3_p_lock bit3_p_stack bit3_n_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit3_n_pre bit3_n_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
+Mbit3_n_keep bit3_n_b bit3_p_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
+Mbit3_n_rise bit3_n_b rise_n bit3_n_stack VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit3_n_lock bit3_n_stack bit3_p_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * BIT 2
 * A bit is armed while the latch clock is low and the latch is idle again after the
 * previous bit is set, so it never takes the decision that set the previous bit.
-Marm2_p arm2_stack1 bit3_p_b VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm2_n arm2_stack1 bit3_n_b VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm2_clock arm2_stack2 clock_latch arm2_stack1 VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm2_idle armed2 decided arm2_stack2 VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm2_clear armed2 clear VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ clears about 20 fF of wire while sampling
-Mbit2_p_pre bit2_p_b convert VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ recharges about 30 fF of wire within the sampling phase
-Mbit2_p_keep bit2_p_b bit2_n_b VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ holds the losing side high against the coupling of its wire
-Mbit2_p_rise bit2_p_b rise_p bit2_p_stack1 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_p_arm bit2_p_stack1 armed2 bit2_p_stack2 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_p_lock bit2_p_stack2 bit2_n_b VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_n_pre bit2_n_b convert VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ recharges about 30 fF of wire within the sampling phase
-Mbit2_n_keep bit2_n_b bit2_p_b VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ holds the losing side high against the coupling of its wire
-Mbit2_n_rise bit2_n_b rise_n bit2_n_stack1 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_n_arm bit2_n_stack1 armed2 bit2_n_stack2 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_n_lock bit2_n_stack2 bit2_p_b VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
+Marm2_p arm2_stack1 bit3_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm2_n arm2_stack1 bit3_n_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm2_clock arm2_stack2 clock_latch arm2_stack1 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm2_idle armed2 decided arm2_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm2_clear armed2 clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ clears about 20 fF of wire while sampling
+Mbit2_p_pre bit2_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
+Mbit2_p_keep bit2_p_b bit2_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
+Mbit2_p_rise bit2_p_b rise_p bit2_p_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_p_arm bit2_p_stack1 armed2 bit2_p_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_p_lock bit2_p_stack2 bit2_n_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_n_pre bit2_n_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
+Mbit2_n_keep bit2_n_b bit2_p_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
+Mbit2_n_rise bit2_n_b rise_n bit2_n_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_n_arm bit2_n_stack1 armed2 bit2_n_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_n_lock bit2_n_stack2 bit2_p_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * BIT 1
-Marm1_p arm1_stack1 bit2_p_b VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm1_n arm1_stack1 bit2_n_b VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm1_clock arm1_stack2 clock_latch arm1_stack1 VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm1_idle armed1 decided arm1_stack2 VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm1_clear armed1 clear VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ clears about 20 fF of wire while sampling
-Mbit1_p_pre bit1_p_b convert VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ recharges about 30 fF of wire within the sampling phase
-Mbit1_p_keep bit1_p_b bit1_n_b VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ holds the losing side high against the coupling of its wire
-Mbit1_p_rise bit1_p_b rise_p bit1_p_stack1 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_p_arm bit1_p_stack1 armed1 bit1_p_stack2 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_p_lock bit1_p_stack2 bit1_n_b VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_n_pre bit1_n_b convert VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ recharges about 30 fF of wire within the sampling phase
-Mbit1_n_keep bit1_n_b bit1_p_b VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ holds the losing side high against the coupling of its wire
-Mbit1_n_rise bit1_n_b rise_n bit1_n_stack1 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_n_arm bit1_n_stack1 armed1 bit1_n_stack2 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_n_lock bit1_n_stack2 bit1_p_b VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ pulls about 30 fF of wire low well before the latch resets
+Marm1_p arm1_stack1 bit2_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_n arm1_stack1 bit2_n_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_clock arm1_stack2 clock_latch arm1_stack1 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_idle armed1 decided arm1_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_clear armed1 clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ clears about 20 fF of wire while sampling
+Mbit1_p_pre bit1_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
+Mbit1_p_keep bit1_p_b bit1_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
+Mbit1_p_rise bit1_p_b rise_p bit1_p_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_p_arm bit1_p_stack1 armed1 bit1_p_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_p_lock bit1_p_stack2 bit1_n_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_n_pre bit1_n_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
+Mbit1_n_keep bit1_n_b bit1_p_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
+Mbit1_n_rise bit1_n_b rise_n bit1_n_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_n_arm bit1_n_stack1 armed1 bit1_n_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_n_lock bit1_n_stack2 bit1_p_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * LSB
 * The last decision stays in the latch; armed0 only marks that it has come.
-Marm0_p arm0_stack1 bit1_p_b VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm0_n arm0_stack1 bit1_n_b VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm0_clock arm0_stack2 clock_latch arm0_stack1 VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm0_idle armed0 decided arm0_stack2 VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ arms the next bit inside the window before the clock refires
-Marm0_clear armed0 clear VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ clears about 20 fF of wire while sampling
+Marm0_p arm0_stack1 bit1_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_n arm0_stack1 bit1_n_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_clock arm0_stack2 clock_latch arm0_stack1 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_idle armed0 decided arm0_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_clear armed0 clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ clears about 20 fF of wire while sampling
 
 * LOAD
 * load falls one gate after SMP rises, two gates before the precharge starts, so the
 * register closes on the finished code.
-Mdone_pa done_b armed0 VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 20 fF of wire to the load stack
-Mdone_pd done_b decided VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 20 fF of wire to the load stack
-Mdone_na done_b armed0 done_stack VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 20 fF of wire to the load stack
-Mdone_nd done_stack decided VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 20 fF of wire to the load stack
-Mload_ps load_stack SMP VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ about 25 fF of wire to the pass gates and the ready gate
-Mload_pd load done_b load_stack VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ about 25 fF of wire to the pass gates and the ready gate
-Mload_ns load SMP VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ closes the register fast over about 25 fF of wire
-Mload_nd load done_b VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 25 fF of wire to the pass gates and the ready gate
-Mload_b_p load_b load VDDD VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 30 fF of wire to the pass gates
-Mload_b_n load_b load VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 30 fF of wire to the pass gates
+Mdone_pa done_b armed0 VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire to the load stack
+Mdone_pd done_b decided VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire to the load stack
+Mdone_na done_b armed0 done_stack VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire to the load stack
+Mdone_nd done_stack decided VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire to the load stack
+Mload_ps load_stack SMP VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire to the pass gates and the ready gate
+Mload_pd load done_b load_stack VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire to the pass gates and the ready gate
+Mload_ns load SMP VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ closes the register fast over about 25 fF of wire
+Mload_nd load done_b VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 25 fF of wire to the pass gates and the ready gate
+Mload_b_p load_b load VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 30 fF of wire to the pass gates
+Mload_b_n load_b load VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 30 fF of wire to the pass gates
 
 * OUTPUT REGISTER
 * Q3 to Q1 are taken from the P-side bottom plates (VREFN for a one, VREFP for a zero),
 * which are driven, rather than from the dynamic bit nodes, which lose their level when a
 * pass gate opens onto them.
-Mpass3_n stored3 load bottom3_p VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ settles Q before RDY
-Mpass3_p stored3 load_b bottom3_p VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ settles Q before RDY
-Mout3_p Q3 stored3 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ output wire, one gate and the run to the pin
-Mout3_n Q3 stored3 VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ output wire, one gate and the run to the pin
-Mpass2_n stored2 load bottom2_p VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ settles Q before RDY
-Mpass2_p stored2 load_b bottom2_p VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ settles Q before RDY
-Mout2_p Q2 stored2 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ output wire, one gate and the run to the pin
-Mout2_n Q2 stored2 VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ output wire, one gate and the run to the pin
-Mpass1_n stored1 load bottom1_p VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ settles Q before RDY
-Mpass1_p stored1 load_b bottom1_p VDDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ settles Q before RDY
-Mout1_p Q1 stored1 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ output wire, one gate and the run to the pin
-Mout1_n Q1 stored1 VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ output wire, one gate and the run to the pin
+Mpass3_n stored3 load bottom3_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ settles Q before RDY
+Mpass3_p stored3 load_b bottom3_p VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ settles Q before RDY
+Mout3_p Q3 stored3 VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ output wire, one gate and the run to the pin
+Mout3_n Q3 stored3 VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ output wire, one gate and the run to the pin
+Mpass2_n stored2 load bottom2_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ settles Q before RDY
+Mpass2_p stored2 load_b bottom2_p VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ settles Q before RDY
+Mout2_p Q2 stored2 VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ output wire, one gate and the run to the pin
+Mout2_n Q2 stored2 VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ output wire, one gate and the run to the pin
+Mpass1_n stored1 load bottom1_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ settles Q before RDY
+Mpass1_p stored1 load_b bottom1_p VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ settles Q before RDY
+Mout1_p Q1 stored1 VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ output wire, one gate and the run to the pin
+Mout1_n Q1 stored1 VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ output wire, one gate and the run to the pin
 Mpass0_n stored0 load rise_n VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kept small, its junctions load one latch output only
 Mpass0_p stored0 load_b rise_n VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kept small, its junctions load one latch output only
-Mout0_p Q0 stored0 VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ output wire, one gate and the run to the pin
-Mout0_n Q0 stored0 VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ output wire, one gate and the run to the pin
+Mout0_p Q0 stored0 VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ output wire, one gate and the run to the pin
+Mout0_n Q0 stored0 VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ output wire, one gate and the run to the pin
 
 * READY
 * RDY rises with load and then holds itself high while SMP is high, so it falls only when the
 * next sampling ends. Falling with SMP's rise raced the logic's clock edge, which then saw no
 * finished conversion and took no step.
-Mready_b_pl ready_b_up load VDDD VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ AOI21 over about 20 fF of wire
-Mready_b_ps ready_b SMP ready_b_up VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ AOI21 over about 20 fF of wire
-Mready_b_pr ready_b RDY ready_b_up VDDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ AOI21 over about 20 fF of wire
-Mready_b_nl ready_b load VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 20 fF of wire and the output gate
-Mready_b_ns ready_b SMP ready_b_down VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 20 fF of wire and the output gate
-Mready_b_nr ready_b_down RDY VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ about 20 fF of wire and the output gate
-Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=1.8u l=0.5u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ slow rise, RDY after the Q outputs at ff
-Mready_n RDY ready_b VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ about 20 fF of wire and the output gate
+Mready_b_pl ready_b_up load VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ AOI21 over about 20 fF of wire
+Mready_b_ps ready_b SMP ready_b_up VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ AOI21 over about 20 fF of wire
+Mready_b_pr ready_b RDY ready_b_up VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ AOI21 over about 20 fF of wire
+Mready_b_nl ready_b load VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 20 fF of wire and the output gate
+Mready_b_ns ready_b SMP ready_b_down VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire and the output gate
+Mready_b_nr ready_b_down RDY VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire and the output gate
+Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ slow rise, RDY after the Q outputs at ff
+Mready_n RDY ready_b VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 20 fF of wire and the output gate
 
 .ends quantizer
 
