@@ -11,18 +11,18 @@ Xarray_n top_n bottom3_n bottom2_n bottom1_n bottom_half VSS quantizer_array
 * BOTTOM-PLATE DRIVERS
 * Bottom plates sit at VREFN while sampling. A decision for one side lifts the bit's
 * capacitor on the other side to VREFP.
-Mdrive3_pp bottom3_p bit3_n_b VREFP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
-Mdrive3_pn bottom3_p bit3_n_b VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
-Mdrive3_np bottom3_n bit3_p_b VREFP VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
-Mdrive3_nn bottom3_n bit3_p_b VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units settle in tens of ps
-Mdrive2_pp bottom2_p bit2_n_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
-Mdrive2_pn bottom2_p bit2_n_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
-Mdrive2_np bottom2_n bit2_p_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
-Mdrive2_nn bottom2_n bit2_p_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 units
-Mdrive1_pp bottom1_p bit1_n_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
-Mdrive1_pn bottom1_p bit1_n_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
-Mdrive1_np bottom1_n bit1_p_b VREFP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
-Mdrive1_nn bottom1_n bit1_p_b VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1 unit
+Mdrive3_pp bottom3_p bit3_n_b VREFP VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive3_pn bottom3_p bit3_n_b VREFN VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive3_np bottom3_n bit3_p_b VREFP VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive3_nn bottom3_n bit3_p_b VREFN VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive2_pp bottom2_p bit2_n_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive2_pn bottom2_p bit2_n_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive2_np bottom2_n bit2_p_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive2_nn bottom2_n bit2_p_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive1_pp bottom1_p bit1_n_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive1_pn bottom1_p bit1_n_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive1_np bottom1_n bit1_p_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive1_nn bottom1_n bit1_p_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
 
 * HALF STEP
 * One N-side unit falls from VREFP to the reference midpoint one or two gates after the
