@@ -130,9 +130,9 @@ def active_top(kind, width, length):
 
 
 # ROW BLOCKS
-# A block is a PMOS row over a channel over an NMOS row. Each net has its own Metal2 track in
-# the channel, listed bottom up, and every terminal drops a Metal3 stub onto its track. A net
-# leaves the block on Metal4 at an exit slot.
+# A block is a PMOS row over a channel over an NMOS row. Each net runs on a Metal2 track in the
+# channel, and every terminal drops a Metal3 stub onto its track. A net leaves the block on
+# Metal4 at an exit slot.
 class Block:
     def __init__(self, name, well, sequence, order, pack=True, split=False, shields=()):
         self.cell = layout.create_cell(name)
@@ -670,7 +670,6 @@ def clear_of(shift):
 
 shift = next(step * sign * 0.15 for step in range(200) for sign in (1, -1) if clear_of(step * sign * 0.15))
 logic_x = grid(logic_x + shift)
-print("logic", round(logic.width, 2), round(logic.top - logic.bottom, 2), "shift", shift)
 place(top, logic.cell, logic_x, logic_y)
 block_verticals(logic, logic_x, logic_y)
 for net, spot in exits:
