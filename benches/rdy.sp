@@ -4,7 +4,7 @@ quantizer rdy delay and codes
 
 * SUPPLIES AND REFERENCES
 * The bench starts from zero with the supplies ramping in 1 ns and skips the operating point,
-* which Gear integration did not find at ss_cold.
+* which the floating top plates leave to chance.
 Vdda vdda 0 pwl(0 0 1n {vdd})
 Vddd vddd 0 pwl(0 0 1n {vddd})
 Vrefp refp_source 0 pwl(0 0 1n 1.1)
