@@ -43,8 +43,13 @@ module conversion_control (
     assign magnitude = applied < 9'sd0 ? -applied : applied;
 
     // REFRESH TIMER
-    logic [7:0] idle;
-    logic       refresh;
+    // An update is forced REFRESH_CLOCKS clocks after the last one, so hold-node leakage moves
+    // the residue by at most 0.1 LSB. Keep it a power of two, because the compare is an AND.
+    localparam int REFRESH_CLOCKS = 64;
+    localparam int IDLE_BITS = $clog2(REFRESH_CLOCKS);
+
+    logic [IDLE_BITS-1:0] idle;
+    logic                 refresh;
     logic       change;
 
     assign refresh = &idle;
@@ -59,7 +64,7 @@ module conversion_control (
             d      <= 7'd64;
             trial  <= 7'd64;
             search <= 1'b1;
-            idle   <= 8'd0;
+            idle   <= '0;
             cng    <= 1'b0;
             ud     <= 1'b0;
             delta  <= 3'd0;
@@ -69,7 +74,7 @@ module conversion_control (
             search <= !trial[0];
         end else begin
             d      <= target[6:0];
-            idle   <= evt ? 8'd0 : idle + 8'd1;
+            idle   <= evt ? '0 : idle + 1'b1;
             cng    <= change;
             ud     <= applied > 9'sd0;
             delta  <= magnitude[2:0];

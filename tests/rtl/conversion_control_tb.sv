@@ -15,6 +15,8 @@ module conversion_control_tb;
 
     always #25 clk = !clk;
 
+    localparam int REFRESH_CLOCKS = 64;
+
     int passed = 0;
     int failed = 0;
 
@@ -56,6 +58,31 @@ module conversion_control_tb;
 
     int clocks;
 
+    // EDGES UNTIL EVT RISES
+    task automatic edges_to_event(output int count);
+        count = 0;
+        while (!evt && count <= REFRESH_CLOCKS) begin
+            @(posedge clk);
+            #1;
+            count++;
+        end
+    endtask
+
+    // REFRESH AT A HELD CODE
+    // The refresh edge must keep the code and raise no change flag, and the next refresh must
+    // come exactly REFRESH_CLOCKS edges after it with EVT low on every edge between.
+    task automatic check_refresh(input logic [6:0] code, input string where);
+        int count;
+        edges_to_event(count);
+        check(count < REFRESH_CLOCKS, {"refresh due ", where});
+        edge_after(1);
+        check(d == code && !cng && !ud && delta == 3'd0 && !evt, {"refresh keeps the code ", where});
+        edges_to_event(count);
+        check(count == REFRESH_CLOCKS - 1, $sformatf("next refresh %0d edges after the last %s", count + 1, where));
+        edge_after(1);
+        check(d == code && !cng && !evt, {"second refresh keeps the code ", where});
+    endtask
+
     initial begin
         $timeformat(-9, 1, " ns", 10);
 
@@ -81,6 +108,7 @@ module conversion_control_tb;
         check(clocks == 9, "search ends nine edges after release");
         check(d == 7'd93, "search result");
         check(!evt, "no event on a settled code");
+        check_refresh(7'd93, "at code 93");
 
         // STEPS UP AND DOWN
         for (int size = 1; size <= 5; size++) begin
@@ -112,6 +140,7 @@ module conversion_control_tb;
         check(!evt, "no event at 0 pushed down");
         edge_after(1);
         check(d == 7'd0 && !cng && delta == 3'd0, "held at 0");
+        check_refresh(7'd0, "at 0 pushed down");
 
         level = 127;
         follow = 1'b1;
@@ -130,22 +159,7 @@ module conversion_control_tb;
 
         // REFRESH AT 127 PUSHED UP
         apply_at_fall(4'd15, 1'b1);
-        clocks = 0;
-        while (!evt && clocks < 300) begin
-            @(posedge clk);
-            #1;
-            clocks++;
-        end
-        check(clocks <= 256 && clocks >= 200, "refresh within 256 clocks");
-        edge_after(1);
-        check(d == 7'd127 && !cng && !evt, "refresh keeps code, no change flag");
-        clocks = 0;
-        while (!evt && clocks < 300) begin
-            @(posedge clk);
-            #1;
-            clocks++;
-        end
-        check(clocks == 255, "refresh after 255 idle clocks");
+        check_refresh(7'd127, "at 127 pushed up");
 
         // SHORT RESET PULSE
         level = 20;
