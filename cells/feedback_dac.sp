@@ -44,8 +44,8 @@ XMP1 UP DB VREFP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=1
 XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full VDDD overdrive at 0.1 V
 XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the pair, same width
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel for the lowest threshold at VCM
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its well must take VREFP
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long channel for the lowest threshold at VCM; 2.9 kOhm with the PMOS at ss_cold, 0.35 ns on 64 units
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its well must take VREFP; with the NMOS it sets the bottom plates' settling, which limits VRES at ss_cold
 .ends dac_bit64
 
 .subckt dac_bit16 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
@@ -55,8 +55,8 @@ XMP1 UP DB VREFP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full VDDD overdrive at 0.1 V
 XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second of the pair, same width
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel for the lowest threshold at VCM
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ its well must take VREFP
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel for the lowest threshold at VCM; a quarter of bit 64 for 16 units
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its well must take VREFP; same width as the NMOS
 .ends dac_bit16
 
 .subckt dac_bit4 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
@@ -66,30 +66,21 @@ XMP1 UP DB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ full VDDD overdrive at 0.1 V
 XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second of the pair, same width
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel for the lowest threshold at VCM
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ its well must take VREFP
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ long channel for the lowest threshold at VCM; bit 64 scaled to 8 units, rounded up
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ its well must take VREFP; same width as the NMOS
 .ends dac_bit4
 
 .subckt dac_dummy BOT VREFN VCM UPDATE TRACK TRACK_B VDDD VSS
 XMN2 BOT UPDATE VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ coded 0, so VREFN in every update
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel at VCM
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as the NMOS
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ long channel at VCM, as the smallest bit
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as the NMOS
 .ends dac_dummy
 
-* SWITCHES AT VCM
-* Every switch on TOP, VRES and the C_H2 plates sits near VCM, where a lone NMOS has 45 kOhm um at
-* ss_cold. Each is a transmission gate whose PMOS has its body on VCM: no body effect, no junction
-* to a supply, and equal widths cancel most of the channel and overlap charge when the gate opens.
-.subckt vcm_switch A B ON ON_B VCM VSS
-XMN A ON B VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long channel has the lowest threshold at 0.6 V; 2.9 kOhm with the PMOS at ss_cold
-XMP A ON_B B VCM sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ width of the NMOS balances their injection
-.ends vcm_switch
-
-.subckt vcm_switch_wide A B ON ON_B VCM VSS
-XMN A ON B VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1.2 kOhm with the PMOS at ss_cold, parks 556 fF to 0.1 % in 4 ns
-XMP A ON_B B VCM sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ injection on TOP within -9 to +2 mV over the corners
-.ends vcm_switch_wide
-
+* FEEDBACK DAC AND HOLD NODE
+* Every switch on TOP, VRES and the C_H2 plates is a PMOS with its body on VCM. Its overdrive does
+* not depend on VDDD, it has no junction to a supply, and it conducts in both directions near VCM
+* at ss_cold. Its channel and overlap charge are the same kind at every switch, so the park
+* switch's release and the join's draw cancel at every corner.
 .subckt feedback_dac VIN VCM VREFP VREFN VRES D6 D5 D4 D3 D2 D1 D0 PHI1 PHI1E PHI2 PHI2E FLIP VDDD VSS
 
 * PHASE BUFFERS
@@ -97,20 +88,24 @@ XB1 UPDATE_B PHI1 VDDD VSS sg13g2_inv_4 $ eight bits of bottom switches
 XB2 UPDATE UPDATE_B VDDD VSS sg13g2_inv_4
 XB3 TRACK_B PHI2 VDDD VSS sg13g2_inv_4
 XB4 TRACK TRACK_B VDDD VSS sg13g2_inv_4
-XB5 PARK_B PHI1E VDDD VSS sg13g2_inv_2 $ park switch, 10 um of gate each half
-XB6 PARK PARK_B VDDD VSS sg13g2_inv_2
+XB5 PARK_B PHI1E VDDD VSS sg13g2_inv_2 $ 16 um park switch
 XB7 JOIN_B PHI2E VDDD VSS sg13g2_inv_2
-XB8 JOIN JOIN_B VDDD VSS sg13g2_inv_2
-XB9 FLIP_B FLIP VDDD VSS sg13g2_inv_1
-XB10 HOLD_A_B FLIP PHI2E VDDD VSS sg13g2_nand2_1 $ C_H2 straight while FLIP is high
-XB11 HOLD_A HOLD_A_B VDDD VSS sg13g2_inv_1
-XB12 HOLD_B_B FLIP_B PHI2E VDDD VSS sg13g2_nand2_1 $ C_H2 exchanged while FLIP is low
-XB13 HOLD_B HOLD_B_B VDDD VSS sg13g2_inv_1
+XB8 FLIP_B FLIP VDDD VSS sg13g2_inv_1
+XB9 PHI1_B PHI1 VDDD VSS sg13g2_inv_1
+
+* HOLD SWITCH ORDER
+* At the end of tracking TOP leaves VRES at PHI2E, the C_H2 plate on VRES is released at PHI2 and
+* the plate on VCM only at PHI1. What the first two switches release onto VRES is then shared by
+* C_H1 and C_H2 and cancels in the exchange, which the residue-dependent part needs.
+XB10 HOLD_A_B FLIP PHI2 VDDD VSS sg13g2_nand2_1 $ C_H2 straight while FLIP is high
+XB11 HOLD_B_B FLIP_B PHI2 VDDD VSS sg13g2_nand2_1 $ C_H2 exchanged while FLIP is low
+XB12 REST_A_B FLIP PHI1_B VDDD VSS sg13g2_nand2_1
+XB13 REST_B_B FLIP_B PHI1_B VDDD VSS sg13g2_nand2_1
 
 * SHARED TOP PLATE
-* TOP carries C_S and the DAC; it is parked on VCM in the update and joins VRES in the track phase.
-XTOP TOP VRES JOIN JOIN_B VCM VSS vcm_switch
-XPARK TOP VCM PARK PARK_B VCM VSS vcm_switch_wide
+* TOP carries C_S and the DAC. It is parked on VCM in the update and joins VRES in the track phase.
+XMTOP TOP JOIN_B VRES VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 1.6 kOhm at ss_cold for VRES's settling, and its draw at the join balances the park switch
+XMPARK TOP PARK_B VCM VCM sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.2 kOhm at ss_cold, parks 556 fF within the update
 
 * INPUT CAPACITOR
 XCS1 TOP SAMPLE dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the DAC see one gain
@@ -141,18 +136,20 @@ XSD BOTD VREFN VCM UPDATE TRACK TRACK_B VDDD VSS dac_dummy
 
 * HOLD CAPACITORS
 * C_H1 + C_p = C_H2, so the exchange of C_H2 cancels the old residue, and C_H1 + C_p + C_H2 with the
-* top plate's parasitic makes 256 units, so G_S = 1/4. C_p is about 65 units: A1's input, the
-* switches' junctions and channels, and wiring.
-XH1A VRES VCM dac_unit32 $ C_H1, 40 units
-XH1B VRES VCM dac_unit8
-XH2A HOLD_P HOLD_N dac_unit64 $ C_H2, 105 units, exchanged at every update
+* top plate's parasitic gives G_S = 1/4. Both were centred on the memory bench between ss_cold and
+* ff, with C_p near 40 units.
+XH1A VRES VCM dac_unit64 $ C_H1, 66 units
+XH1B VRES VCM dac_unit2
+XH2A HOLD_P HOLD_N dac_unit64 $ C_H2, 111 units, exchanged at every update
 XH2B HOLD_P HOLD_N dac_unit32
 XH2C HOLD_P HOLD_N dac_unit8
-XH2D HOLD_P HOLD_N dac_unit1
-XHA1 HOLD_P VRES HOLD_A HOLD_A_B VCM VSS vcm_switch
-XHA2 HOLD_N VCM HOLD_A HOLD_A_B VCM VSS vcm_switch
-XHB1 HOLD_N VRES HOLD_B HOLD_B_B VCM VSS vcm_switch
-XHB2 HOLD_P VCM HOLD_B HOLD_B_B VCM VSS vcm_switch
+XH2D HOLD_P HOLD_N dac_unit4
+XH2E HOLD_P HOLD_N dac_unit2
+XH2F HOLD_P HOLD_N dac_unit1
+XMHA1 HOLD_P HOLD_A_B VRES VCM sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3.1 kOhm at ss_cold, as small as the exchange's settling allows
+XMHA2 HOLD_N REST_A_B VCM VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ off the hold node while tracking, so twice as wide for settling
+XMHB1 HOLD_N HOLD_B_B VRES VCM sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as XMHA1
+XMHB2 HOLD_P REST_B_B VCM VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ same as XMHA2
 
 * VCM DECOUPLING
 XDEC VCM VSS cap_cmim w=18u l=18u $ 0.5 pF holds VCM while the park switch draws from it
