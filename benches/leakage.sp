@@ -1,5 +1,5 @@
 drift of the held residue between refreshes, clock stopped while tracking
-.param refresh_clocks=64
+.param refresh_clocks=32
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 pwl(0 0 10n {vdd})
@@ -50,24 +50,25 @@ vprobe probe 0 pwl(0 0 1000n 0 1400n 0.4)
 xprobe probe 0 dac_unit64
 
 .tran 0.2n {drift_end + 40n} 0 1n uic
-
-.meas tran window_start find time at={drift_start}
-.meas tran window_end find time at={drift_end}
-.meas tran vres_start find v(vres) at={drift_start}
-.meas tran vres_end find v(vres) at={drift_end}
-.meas tran after_step find v(vres) at={drift_end + 35n}
-.meas tran vin_before find v(vin) at={drift_end}
-.meas tran vin_after find v(vin) at={drift_end + 35n}
-.meas tran vrefp_held find v(vrefp) at={drift_start}
-.meas tran vrefn_held find v(vrefn) at={drift_start}
-.meas tran unit_current avg i(vprobe) from=1100n to=1300n
+.csparam drift_start={drift_start}
+.csparam drift_end={drift_end}
 
 .control
 run
+let step_time = drift_end + 35n
+meas tran vres_start find v(vres) at=$&drift_start
+meas tran vres_end find v(vres) at=$&drift_end
+meas tran after_step find v(vres) at=$&step_time
+meas tran vin_before find v(vin) at=$&drift_end
+meas tran vin_after find v(vin) at=$&step_time
+meas tran vrefp_held find v(vrefp) at=$&drift_start
+meas tran vrefn_held find v(vrefn) at=$&drift_start
+meas tran unit_current avg i(vprobe) from=1100n to=1300n
+
 let lsb = (vrefp_held - vrefn_held) / 128
 let hold_gain = (after_step - vres_end) / (vin_after - vin_before)
 let c_hold = 2 * abs(unit_current) / 1e6 / hold_gain
-let leakage_pa = 1e12 * c_hold * (vres_end - vres_start) / (window_end - window_start)
+let leakage_pa = 1e12 * c_hold * (vres_end - vres_start) / (drift_end - drift_start)
 let hold_drift_lsb = abs(vres_end - vres_start) / hold_gain / lsb
 print hold_drift_lsb leakage_pa hold_gain
 .endc

@@ -44,8 +44,8 @@ XMP1 UP DB VREFP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=1
 XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full VDDD overdrive at 0.1 V
 XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the pair, same width
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long channel for the lowest threshold at VCM; 2.9 kOhm with the PMOS at ss_cold, 0.35 ns on 64 units
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its well must take VREFP; with the NMOS it sets the bottom plates' settling, which limits VRES at ss_cold
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long channel for the lowest threshold at VCM, 2.9 kOhm with the PMOS at ss_cold
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its well must take VREFP, and with the NMOS it settles 64 units in 0.35 ns at ss_cold
 .ends dac_bit64
 
 .subckt dac_bit16 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
@@ -55,8 +55,8 @@ XMP1 UP DB VREFP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full VDDD overdrive at 0.1 V
 XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second of the pair, same width
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel for the lowest threshold at VCM; a quarter of bit 64 for 16 units
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its well must take VREFP; same width as the NMOS
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a quarter of bit 64 for 16 units
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ its well must take VREFP, same width as the NMOS
 .ends dac_bit16
 
 .subckt dac_bit4 BOT D VREFP VREFN VCM UPDATE UPDATE_B TRACK TRACK_B VDDD VSS
@@ -66,8 +66,8 @@ XMP1 UP DB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 XMP2 BOT UPDATE_B UP VDDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second of the pair, same width
 XMN1 DOWN DB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ full VDDD overdrive at 0.1 V
 XMN2 BOT UPDATE DOWN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second of the pair, same width
-XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ long channel for the lowest threshold at VCM; bit 64 scaled to 8 units, rounded up
-XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ its well must take VREFP; same width as the NMOS
+XMN3 BOT TRACK VCM VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ bit 64 scaled to 8 units, rounded up
+XMP3 BOT TRACK_B VCM VDDD sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ its well must take VREFP, same width as the NMOS
 .ends dac_bit4
 
 .subckt dac_dummy BOT VREFN VCM UPDATE TRACK TRACK_B VDDD VSS
@@ -89,18 +89,18 @@ XB2 UPDATE UPDATE_B VDDD VSS sg13g2_inv_4
 XB3 TRACK_B PHI2 VDDD VSS sg13g2_inv_4
 XB4 TRACK TRACK_B VDDD VSS sg13g2_inv_4
 XB5 PARK_B PHI1E VDDD VSS sg13g2_inv_2 $ 16 um park switch
-XB7 JOIN_B PHI2E VDDD VSS sg13g2_inv_2
-XB8 FLIP_B FLIP VDDD VSS sg13g2_inv_1
-XB9 PHI1_B PHI1 VDDD VSS sg13g2_inv_1
+XB6 JOIN_B PHI2E VDDD VSS sg13g2_inv_2
+XB7 FLIP_B FLIP VDDD VSS sg13g2_inv_1
+XB8 PHI1_B PHI1 VDDD VSS sg13g2_inv_1
 
 * HOLD SWITCH ORDER
 * At the end of tracking TOP leaves VRES at PHI2E, the C_H2 plate on VRES is released at PHI2 and
-* the plate on VCM only at PHI1. What the first two switches release onto VRES is then shared by
-* C_H1 and C_H2 and cancels in the exchange, which the residue-dependent part needs.
-XB10 HOLD_A_B FLIP PHI2 VDDD VSS sg13g2_nand2_1 $ C_H2 straight while FLIP is high
-XB11 HOLD_B_B FLIP_B PHI2 VDDD VSS sg13g2_nand2_1 $ C_H2 exchanged while FLIP is low
-XB12 REST_A_B FLIP PHI1_B VDDD VSS sg13g2_nand2_1
-XB13 REST_B_B FLIP_B PHI1_B VDDD VSS sg13g2_nand2_1
+* the plate on VCM only at PHI1. Charge that the first two switches leave on VRES is then shared
+* by C_H1 and C_H2 and cancels in the exchange, however it depends on the residue.
+XB9 HOLD_A_B FLIP PHI2 VDDD VSS sg13g2_nand2_1 $ C_H2 straight while FLIP is high
+XB10 HOLD_B_B FLIP_B PHI2 VDDD VSS sg13g2_nand2_1 $ C_H2 exchanged while FLIP is low
+XB11 REST_A_B FLIP PHI1_B VDDD VSS sg13g2_nand2_1
+XB12 REST_B_B FLIP_B PHI1_B VDDD VSS sg13g2_nand2_1
 
 * SHARED TOP PLATE
 * TOP carries C_S and the DAC. It is parked on VCM in the update and joins VRES in the track phase.
@@ -137,7 +137,7 @@ XSD BOTD VREFN VCM UPDATE TRACK TRACK_B VDDD VSS dac_dummy
 * HOLD CAPACITORS
 * C_H1 + C_p = C_H2, so the exchange of C_H2 cancels the old residue, and C_H1 + C_p + C_H2 with the
 * top plate's parasitic gives G_S = 1/4. Both were centred on the memory bench between ss_cold and
-* ff, with C_p near 40 units.
+* ff, with C_p near 45 units.
 XH1A VRES VCM dac_unit64 $ C_H1, 66 units
 XH1B VRES VCM dac_unit2
 XH2A HOLD_P HOLD_N dac_unit64 $ C_H2, 111 units, exchanged at every update
