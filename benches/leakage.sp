@@ -1,5 +1,5 @@
 drift of the held residue between refreshes, clock stopped while tracking
-.param refresh_clocks=32
+.param refresh_clocks=16
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 pwl(0 0 10n {vdd})

@@ -45,7 +45,7 @@ module conversion_control (
     // REFRESH TIMER
     // An update is forced REFRESH_CLOCKS clocks after the last one, so hold-node leakage moves
     // the residue by at most 0.1 LSB. Keep it a power of two, because the compare is an AND.
-    localparam int REFRESH_CLOCKS = 32;
+    localparam int REFRESH_CLOCKS = 16;
     localparam int IDLE_BITS = $clog2(REFRESH_CLOCKS);
 
     logic [IDLE_BITS-1:0] idle;

@@ -15,7 +15,7 @@ module conversion_control_tb;
 
     always #25 clk = !clk;
 
-    localparam int REFRESH_CLOCKS = 32;
+    localparam int REFRESH_CLOCKS = 16;
 
     int passed = 0;
     int failed = 0;
