@@ -12,15 +12,17 @@ vrefn vrefn_source 0 pwl(0 0 10n 0.1)
 rrefn vrefn_source vrefn 50
 
 * INPUT AND CLOCK
-* VIN rests on level 64, so the residue is near zero. Two updates at 1510 and 1560 ns, after the
-* bias has settled, clear the charge left by the supply ramp. The clock then stays low with the
-* hold node tracking. After the drift window a 4 mV step of VIN gives the hold node's gain.
+* VIN rests on level 64, so the residue is near zero. Two updates at 2710 and 2760 ns clear the
+* charge left by the supply ramp. The clock then stays low with the hold node tracking. The window
+* opens at 2.9 us because VBN still creeps by 0.6 mV until 2.5 us, which moves A1's gate charge
+* and VRES by 20 uV, as much as 30 pA of leakage would over 16 clocks at tt. After the window a
+* 4 mV step of VIN gives the hold node's gain.
 .param window={refresh_clocks * 50n}
-.param drift_start=1700n
+.param drift_start=2900n
 .param drift_end={drift_start + window}
 vin vin_source 0 pwl(0 0.6 {drift_end + 5n} 0.6 {drift_end + 6n} 0.604)
 rin vin_source vin 1k
-vclk clk_source 0 pulse(0 {vddd} 1509.9n 0.2n 0.2n 24.8n 50n 2)
+vclk clk_source 0 pulse(0 {vddd} 2709.9n 0.2n 0.2n 24.8n 50n 2)
 rclk clk_source clk 50
 vevt evt_source 0 {vddd}
 revt evt_source evt 50

@@ -127,7 +127,8 @@ let settle_up_lsb = abs(ten_up - residue5) / hold_gain / lsb
 
 * LEAKAGE
 * The clock stopped after the sixth edge. VRES drifts from 2310 to 3110 ns with the hold node
-* tracking, 16 clocks.
+* tracking, 16 clocks. VBN still creeps here and moves VRES by about 5 uV, so below 10 pA this
+* figure is only a sign. The leakage bench gives the drift against its row.
 meas tran drift_start find v(vres) at=2310n
 meas tran drift_end find v(vres) at=3110n
 meas tran unit_current avg i(vprobe) from=2500n to=2900n

@@ -50,7 +50,7 @@ module conversion_control (
 
     logic [IDLE_BITS-1:0] idle;
     logic                 refresh;
-    logic       change;
+    logic                 change;
 
     assign refresh = &idle;
     assign change  = applied != 9'sd0;
