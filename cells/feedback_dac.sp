@@ -146,7 +146,7 @@ XH2C HOLD_P HOLD_N dac_unit8
 XH2D HOLD_P HOLD_N dac_unit4
 XH2E HOLD_P HOLD_N dac_unit2
 XH2F HOLD_P HOLD_N dac_unit1
-XMHA1 HOLD_P HOLD_A_B VRES VCM sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3.1 kOhm at ss_cold, as small as the exchange's settling allows
+XMHA1 HOLD_P HOLD_A_B VRES VCM sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3.1 kOhm at ss_cold, wider only added gate leakage without settling VRES faster
 XMHA2 HOLD_N REST_A_B VCM VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ off the hold node while tracking, so twice as wide for settling
 XMHB1 HOLD_N HOLD_B_B VRES VCM sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ same as XMHA1
 XMHB2 HOLD_P REST_B_B VCM VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ same as XMHA2
