@@ -14,6 +14,18 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The hold node kept 8 % of the old residue and G_S was 0.211.** The parasitic of VRES was 139 fF rather than the planned 100 fF, because the channels of the switches that are on during tracking add charge that follows the residue, and the top plate carried a further parasitic. Fix: C_H2 of 104 units and C_H1 of 41 units, which gave G_S = 0.2506 and m = 2.8 % at tt before this change and is measured at every corner by the memory bench.
 
+**Memory still followed the old residue, -3.3 % at ss_cold to +0.6 % at ff.** The NMOS halves of the transmission gates on VRES released charge that depended on the residue as TOP and C_H2 opened together. At ss_cold VRES jumped by +3.5, +6.3 and +9.7 mV for old residues of -63, -41 and -9.5 mV. Fix: every switch on TOP, VRES and the C_H2 plates is a PMOS of 0.2 um with its body on VCM, and the switches open in order (TOP at PHI2E, the C_H2 plate on VRES at PHI2, the plate on VCM at PHI1), so what the first two leave on VRES is shared with C_H2 and cancels in the exchange. C_H1 and C_H2 were then re-centred to 66 and 111 units. Memory now spans -0.67 % (ss_cold) to +0.49 % (ff), both step directions (memory bench, `signoff sim`, each corner).
+
+**VRES settled with a time constant near 2 ns at ss_cold, not 1 ns.** The DAC's bottom-plate switches to VCM dominated, at 41 kOhm um for the NMOS and 54 kOhm um for the PMOS at 0.6 V. Doubling the C_H2 switches changed nothing. Fix: bottom-plate switches four times wider and a 12 um TOP switch, 0.63 ns at ss_cold.
+
+**Static offset up to -4.6 LSB at ff, where 1.12 V rested at code 126.** The park switch's NMOS half put -9 mV on VRES. PMOS switches alone gave -15 mV at tt, a PMOS compensator on TOP +6.5 mV, and a tuned compensator on the transmission gate +0.7 mV at tt but +3.5 mV at ss_cold, where its NMOS has no overdrive. Fix: every hold switch is a PMOS at one bias, so the 16 um park switch's release cancels what the TOP and C_H2 switches draw as they close. The hold node's offset is now -0.53 to +0.01 mV over the corners, and tran at ff reads 0.0 LSB.
+
+**Gate tunnelling of 240 to 270 pA into VRES at ff and -40 C.** An NMOS that is on pushes 37 pA/um into the node at ff (L of 0.5 um), a PMOS draws 3.7 pA/um out. Fix: PMOS switches only, 18 um of on-gate on the node, and a refresh after 16 idle clocks. The drift over the refresh interval is at most 0.015 LSB at the locked corners and 0.057 LSB at ff, 85 C and 1.08 V (leakage bench).
+
+**A false leakage of about 30 pA at tt.** The bias voltage still crept by 0.6 mV until 2.5 us and moved VRES by 20 uV through A1. Fix: the leakage bench opens its window at 2.9 us.
+
+**Memory under mismatch read high with small steps.** The two orientations of C_H2 use separate switches, so their offsets alternate from one update to the next. Fix: the mismatch bench steps by 24 LSB, where sigma is 0.10 % instead of 0.26 % with 8 LSB.
+
 ## Simulation set-up
 
 **The operating point failed with `method=gear reltol=1e-4`.** Gmin and source stepping both failed on the whole modulator, whose hold node and quantizer top plates have no DC path, while the logic's undefined outputs sat at half of VDDD. Fix: default integration, `rshunt` in the modulator benches, undefined logic outputs at 0 V, a clock that starts high so the quantizer's logic is cleared, and a reset that falls at 1 ns so the logic's asynchronous reset sees an edge.
@@ -45,6 +57,10 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **Timestep too small at ss_cold on VREFP.** The 50 Ohm reference drove a node of a few fF. Fix: 20 fF wire estimates on the VREFP and VREFN rails.
 
 **The StrongARM latch had 9 to 19 mV of offset sigma.** Its integration ended within about 100 ps, so the cross-coupled pair and the decision gates dominated. Fix: a double-tail latch with a current-limited tail, 3.6 mV.
+
+**The StrongARM latch stopped the simulator at ss and ss_cold.** With the trapezoidal rule the rdy bench ended with a timestep too small on VREFP during a decision, and with Gear integration its operating point failed at ss_cold while the modulator benches took twice the CPU time. Fix: the rdy bench starts from zero with ramping supplies and skips the operating point, as the modulator benches do, and the trapezoidal rule stays.
+
+**The StrongARM latch's offset was 5.3 to 5.8 mV sigma with a 0.3 to 0.5 um tail, 8 um by 0.5 um inputs and a 1 um by 0.3 um cross-coupled NMOS pair.** Gate shifts of 10 mV on single devices at tt showed that the inputs reach the input at 0.99, the cross-coupled NMOS at 0.33 to 0.41, the cross-coupled PMOS at 0.02 and the reset devices at 0.03, so the cross-coupled NMOS pair was the second term. Fix: a 2 um by 0.5 um cross-coupled NMOS pair (4.8 mV), then 12 um inputs with a 1 um tail (4.5 mV, 30 samples, RDY 11.5 ns at ss). 16 um inputs gave 4.6 mV and RDY 12.1 ns, and a 1 um by 1 um cross-coupled pair RDY 16.8 ns, so the latch stays at 4.5 mV against its 4 mV budget.
 
 **The series half unit had a floating middle node.** Fix: a PMOS ties it to VREFP while sampling.
 
