@@ -177,3 +177,12 @@ def memory_fraction(before, first, second):
     if first == before:
         raise MeasureError("the residues before and after the first update are equal, so m is undefined")
     return (second - first) / (first - before)
+
+
+def per_clock(seconds, clocks):
+    """CPU seconds of a bench divided by the clocks that it simulates."""
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise MeasureError(f"{seconds} CPU seconds is no run time")
+    if clocks < 1:
+        raise MeasureError(f"a bench of {clocks} clocks has no time per clock")
+    return seconds / clocks

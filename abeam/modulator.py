@@ -2,9 +2,24 @@
 
 from . import design, measure, ngspice
 
-# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 3 takes fewer time points;
-# at 7 the whole modulator stopped with a timestep too small.
-RUN = ".control\nset xtrtol=3\nrun\n"
+# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 5 takes about a sixth fewer
+# time points than 3; at 7 the whole modulator stopped with a timestep too small.
+XTRTOL = 5
+
+# Quiet stretches of a clock and the power-up take steps up to 2 ns, where 0.2 ns cost a
+# quarter of the run. The steps through the latch decisions are set by the truncation error.
+MAX_STEP = 2e-9
+
+
+def transient(stop, step=0.2e-9, max_step=MAX_STEP):
+    """The .tran line, started from zero without an operating point."""
+    return f".tran {step:.3g} {stop:.6g} 0 {max_step:.3g} uic\n"
+
+
+def run(saves):
+    """Opens the control section and runs, keeping only the vectors named."""
+    return f".control\nset xtrtol={XTRTOL}\nsave {' '.join(saves)}\nrun\n"
+
 
 OUTPUTS = ["d_out6", "d_out5", "d_out4", "d_out3", "d_out2", "d_out1", "d_out0", "cng", "ud", "delta2", "delta1", "delta0", "search"]
 
@@ -81,7 +96,7 @@ XDUT vin vcm vrefp vrefn vdda vddd 0 clk rst_n gm_trim1 gm_trim0 {' '.join(OUTPU
 
 TRIM_START = POWER_UP + 200e-9
 TRIM_STEP = 2 * design.LSB
-TRIM_HALF = 150e-9
+TRIM_HALF = 100e-9
 
 
 def trim_search(folder, settings):
@@ -111,7 +126,7 @@ def trim_search(folder, settings):
             for node in ("vin", "res", "q"):
                 measures.append(f"meas tran {node}_{tag}{code} find {node} at={at:.6g}")
     body = (ngspice.top_level(folder) + fixture(source_text(vin), source_text(clock), source_text(reset_start()), (source_text(trim1), source_text(trim0)))
-            + f".tran 1n {stop:.6g} uic\n" + RUN + "let vin = v(vin)\nlet res = v(xdut.vres) - v(vcm)\nlet q = v(xdut.vqp) - v(xdut.vqn)\n"
+            + transient(stop) + run(["v(vin)", "v(xdut.vres)", "v(vcm)", "v(xdut.vqp)", "v(xdut.vqn)"]) + "let vin = v(vin)\nlet res = v(xdut.vres) - v(vcm)\nlet q = v(xdut.vqp) - v(xdut.vqn)\n"
             + "\n".join(measures) + "\n.endc\n")
     text = ngspice.run("trim", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     gains = {}

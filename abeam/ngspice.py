@@ -3,8 +3,10 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "cells" / "abeam_delta.sp"
@@ -114,3 +116,9 @@ def report(figures):
 def note(text):
     """A line for the bench's log, kept off the figures."""
     print(text, file=sys.stderr)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations that it has run."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime

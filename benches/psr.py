@@ -1,9 +1,7 @@
 """Supply-ripple bench: the held residue's movement under 20 mV, 1 MHz ripple on VDDA."""
 
 import pathlib
-import resource
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -19,7 +17,6 @@ RIPPLE_PERIODS = 3
 
 
 def main():
-    started = time.process_time()
     settings = ngspice.environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     code, total, gains = modulator.trim_search(folder, settings)
@@ -37,7 +34,7 @@ def main():
     ripple = f"sin(0 {RIPPLE} {RIPPLE_FREQUENCY:.6g} {ripple_start:.6g})"
     body = (ngspice.top_level(folder)
             + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, ripple)
-            + f".tran 0.5n {stop:.6g} uic\n" + modulator.RUN
+            + modulator.transient(stop, 0.5e-9) + modulator.run(["v(vin)", "v(xdut.vres)"])
             + f"meas tran vin_before avg v(vin) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
             + f"meas tran vin_after avg v(vin) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
             + "set wr_singlescale\nwrdata psr.txt v(xdut.vres)\n.endc\n")
@@ -50,13 +47,14 @@ def main():
     if not 0.1 < gain < 0.5:
         raise measure.MeasureError(f"G_S of {gain:.4f} from the 2 mV step is no hold-node gain")
     swing = measure.detrended_peak_to_peak(data["time"], data["vres"], trend, (ripple_start, stop))
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = ngspice.cpu_seconds()
     ngspice.report({
         "residue_ripple_mv": swing / gain * 1e3,
         "vres_ripple_mv": swing * 1e3,
         "hold_gain": gain,
         "trim_code": code,
-        "cpu_seconds": time.process_time() - started + children.ru_utime + children.ru_stime,
+        "cpu_seconds": cpu,
+        "cpu_per_clock": measure.per_clock(cpu, LOCK_CLOCKS),
     })
 
 

@@ -1,9 +1,7 @@
 """Search-and-ramp bench of the whole modulator on transistors."""
 
 import pathlib
-import resource
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -11,8 +9,11 @@ from abeam import design, measure, modulator, ngspice  # noqa: E402
 
 T = design.CLOCK_PERIOD
 FIRST_EDGE = modulator.POWER_UP + 10e-9
-SEGMENT_CLOCKS = 20
-ABOVE_RANGE_CLOCKS = 8
+# Lock is expected at clock 9, and the settled code is the mean of the 8 clocks after it.
+SEGMENT_CLOCKS = 17
+
+# The code reaches 127 within two clocks of the step, and the last four are counted.
+ABOVE_RANGE_CLOCKS = 6
 RAMP_CLOCKS = 24
 RAMP_STEP = 4 * design.LSB
 DC_INPUTS = (0.6, 1.05, 0.15)
@@ -59,7 +60,6 @@ def schedule():
 
 
 def main():
-    started = time.process_time()
     settings = ngspice.environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     code, total, gains = modulator.trim_search(folder, settings)
@@ -70,9 +70,11 @@ def main():
     stop = edge(last) + SAMPLE_AFTER_EDGE + 1e-9
     clock = modulator.clock_edges(last + 1, FIRST_EDGE)
     bits = [f"v({name})" for name in modulator.OUTPUTS[:7]]
+    powered = ["v(vdda)", "v(vddd)", "v(vcm_source)", "v(vrefp_source)", "v(vrefn_source)",
+               "vdda_source#branch", "vddd_source#branch", "vcm_source#branch", "vrefp_source#branch", "vrefn_source#branch"]
     body = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
                                                           modulator.source_text(reset), code)
-            + f".tran 0.2n {stop:.6g} uic\n" + modulator.RUN
+            + modulator.transient(stop) + modulator.run(bits + ["v(vin)", "v(cng)"] + powered)
             + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng)\n"
             + "let analog = -v(vdda)*i(vdda_source) - v(vcm_source)*i(vcm_source) - v(vrefp_source)*i(vrefp_source) - v(vrefn_source)*i(vrefn_source)\n"
             + "let digital = -v(vddd)*i(vddd_source)\n"
@@ -84,8 +86,8 @@ def main():
     figures["analog_power_uw"] = power["analog_power"] * 1e6
     figures["digital_power_uw"] = power["digital_power"] * 1e6
     figures["trim_code"] = code
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    figures["cpu_seconds"] = ngspice.cpu_seconds()
+    figures["cpu_per_clock"] = measure.per_clock(figures["cpu_seconds"], last + 1)
     ngspice.report(figures)
 
 
@@ -118,6 +120,7 @@ def evaluate(path, segments, above, ramp_edges, vddd):
     ngspice.note("ramp errors: " + " ".join(f"{error - ramp_offset:+.2f}" for error in errors))
 
     above_codes = codes_after(above)
+    ngspice.note(f"above range: codes {above_codes}")
     events = sum(1 for level in measure.sample(times, data["cng"], [edge(index) + SAMPLE_AFTER_EDGE for index in above[-4:]])
                  if level > vddd / 2)
     return {"lock_clocks": max(locks), "ramp_error_lsb": worst,

@@ -186,3 +186,19 @@ def test_memory_fraction_keeps_its_sign():
 def test_memory_fraction_refuses_equal_residues():
     with pytest.raises(measure.MeasureError):
         measure.memory_fraction(1.0, 1.0, 1.0)
+
+
+# CPU TIME
+
+def test_time_per_clock_divides_by_the_clocks():
+    assert measure.per_clock(600.0, 120) == pytest.approx(5.0)
+    assert measure.per_clock(120.0, 600) == pytest.approx(0.2)
+
+
+def test_time_per_clock_refuses_an_empty_run():
+    with pytest.raises(measure.MeasureError):
+        measure.per_clock(600.0, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.per_clock(0.0, 120)
+    with pytest.raises(measure.MeasureError):
+        measure.per_clock(math.nan, 120)
