@@ -104,6 +104,16 @@ def segment_lock(codes, vin, offset, tolerance=1.0):
     return lock_clock(codes, target, tolerance)
 
 
+def first_low(levels, high, margin=0.2):
+    """Index of the first level that reads as a logic 0; a level between the logic levels is refused."""
+    for index, level in enumerate(levels):
+        if margin < level / high < 1 - margin:
+            raise MeasureError(f"a level of {level:.3f} V of {high:.3f} V is neither 0 nor 1")
+        if level / high < 0.5:
+            return index
+    raise MeasureError("the level never falls")
+
+
 def ramp_error(errors):
     """Worst code error about the mean of the counted clocks, and that mean."""
     if not errors:

@@ -74,8 +74,8 @@ def main():
                "vdda_source#branch", "vddd_source#branch", "vcm_source#branch", "vrefp_source#branch", "vrefn_source#branch"]
     body = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
                                                           modulator.source_text(reset), code)
-            + modulator.transient(stop) + modulator.run(bits + ["v(vin)", "v(cng)"] + powered)
-            + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng)\n"
+            + modulator.transient(stop) + modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"] + powered)
+            + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng) v(search)\n"
             + "let analog = -v(vdda)*i(vdda_source) - v(vcm_source)*i(vcm_source) - v(vrefp_source)*i(vrefp_source) - v(vrefn_source)*i(vrefn_source)\n"
             + "let digital = -v(vddd)*i(vddd_source)\n"
             + f"meas tran analog_power avg analog from={FIRST_EDGE:.6g} to={stop:.6g}\n"
@@ -111,9 +111,13 @@ def evaluate(path, segments, above, ramp_edges, vddd):
         ngspice.note(f"segment {level} V: codes {codes}, lock {lock}")
         locks.append(lock if lock is not None else len(codes) + 1)
 
+    # The clocks that ramp_error counts start after lock and after the search, whose last trial
+    # can lie within 1 LSB of the settled code.
     ramp_segment = segments[-1]
     lock = measure.segment_lock(dc[-1][0], ramp_segment["vin"], offset)
-    first = ramp_segment["edges"][(lock or 1) - 1]
+    searching = measure.sample(times, data["search"], [edge(index) + SAMPLE_AFTER_EDGE for index in ramp_segment["edges"]])
+    tracking = measure.first_low(searching, vddd)
+    first = ramp_segment["edges"][max((lock or 1) - 1, tracking - 1)]
     counted = list(range(first, ramp_edges[-1]))
     errors = measure.code_errors(codes_after([index + 1 for index in counted]), inputs_of(counted))
     worst, ramp_offset = measure.ramp_error(errors)
@@ -129,7 +133,7 @@ def evaluate(path, segments, above, ramp_edges, vddd):
 
 
 def ngspice_table(path):
-    return ngspice.table(path, modulator.OUTPUTS[:7] + ["vin", "cng"])
+    return ngspice.table(path, modulator.OUTPUTS[:7] + ["vin", "cng", "search"])
 
 
 if __name__ == "__main__":

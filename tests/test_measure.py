@@ -202,3 +202,15 @@ def test_time_per_clock_refuses_an_empty_run():
         measure.per_clock(0.0, 120)
     with pytest.raises(measure.MeasureError):
         measure.per_clock(math.nan, 120)
+
+
+def test_first_low_finds_the_fall_of_search():
+    assert measure.first_low([1.2, 1.19, 0.01, 0.0], 1.2) == 2
+    assert measure.first_low([0.0, 1.2], 1.2) == 0
+
+
+def test_first_low_refuses_a_level_between_logic_levels_and_a_level_that_never_falls():
+    with pytest.raises(measure.MeasureError):
+        measure.first_low([1.2, 0.6, 0.0], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.first_low([1.2, 1.2], 1.2)
