@@ -2,9 +2,10 @@
 
 from . import design, measure, ngspice
 
-# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 5 takes about a sixth fewer
-# time points than 3; at 7 the whole modulator stopped with a timestep too small.
-XTRTOL = 5
+# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 3 takes fewer time points;
+# at 5 the whole modulator stopped with a timestep too small in a close StrongARM decision at tt,
+# and at 7 it stopped with the double-tail latch too.
+XTRTOL = 3
 
 # Quiet stretches of a clock and the power-up take steps up to 2 ns, where 0.2 ns cost a
 # quarter of the run. The steps through the latch decisions are set by the truncation error.
