@@ -104,6 +104,16 @@ def segment_lock(codes, vin, offset, tolerance=1.0):
     return lock_clock(codes, target, tolerance)
 
 
+def first_low(levels, high, margin=0.2):
+    """Index of the first level that reads as a logic 0; a level between the logic levels is refused."""
+    for index, level in enumerate(levels):
+        if margin < level / high < 1 - margin:
+            raise MeasureError(f"a level of {level:.3f} V of {high:.3f} V is neither 0 nor 1")
+        if level / high < 0.5:
+            return index
+    raise MeasureError("the level never falls")
+
+
 def ramp_error(errors):
     """Worst code error about the mean of the counted clocks, and that mean."""
     if not errors:
@@ -177,3 +187,12 @@ def memory_fraction(before, first, second):
     if first == before:
         raise MeasureError("the residues before and after the first update are equal, so m is undefined")
     return (second - first) / (first - before)
+
+
+def per_clock(seconds, clocks):
+    """CPU seconds of a bench divided by the clocks that it simulates."""
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise MeasureError(f"{seconds} CPU seconds is no run time")
+    if clocks < 1:
+        raise MeasureError(f"a bench of {clocks} clocks has no time per clock")
+    return seconds / clocks
