@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all rtl tran psr gain memory unit test signoff gds lvs layout-png model-sndr datasheet clean
 
-all: rtl
+all: rtl gds
 
 # LOGIC
 rtl: $(LOGIC)
@@ -37,7 +37,7 @@ memory:
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG) -j $(JOBS)
