@@ -37,8 +37,8 @@ Mdrive_half_n bottom_half convert middle VSS sg13_lv_nmos w=1u l=0.13u as=0.34p 
 Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles the half step over the drawn bottom-plate wire before the first decision
 
 * STRONGARM LATCH
-* The tail limits the current, so the input pair integrates long enough that the cross-coupled
-* NMOS pair enters with about a third of its own mismatch (0.41 of a gate shift at tt).
+* The tail limits the current, so the input pair integrates before the cross-coupled NMOS pair
+* regenerates and the pair's mismatch reaches the input reduced.
 Mtail source clock_latch VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ current-limited tail, widened from 1 um so that RDY meets 15 ns at ss with the drawn load on the outputs
 Minput_p fall_p top_p source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
 Minput_n fall_n top_n source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
