@@ -40,6 +40,7 @@ unit: rtl
 signoff: rtl gds
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
+	signoff run signoff/quantizer.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: unit signoff
