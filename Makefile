@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/conversion_control.sv rtl/conversion_control_cosim.sv
 LOGIC := build/rtl/conversion_control.vvp
 
-.PHONY: all rtl tran psr gain memory unit test signoff gds lvs model-sndr datasheet clean
+.PHONY: all rtl tran psr gain memory unit test signoff crossings gds lvs model-sndr datasheet clean
 
 all: rtl
 
@@ -29,6 +29,18 @@ gain: rtl
 
 memory:
 	signoff sim $(CONFIG) memory --corner $(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings, outside CI. One corner per call, because
+# signoff refuses a deck without {vdd} (clock) once the corners of a call differ in vdd.
+CROSSINGS := crossings/abeam_delta_crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := memory preamp startup rdy clock gain
+
+crossings: rtl
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 # TESTS
 unit: rtl
