@@ -2,9 +2,9 @@
 
 from . import design, measure, ngspice
 
-# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 5 takes about a sixth fewer
-# time points than 3; at 7 the whole modulator stopped with a timestep too small.
-XTRTOL = 5
+# ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 3 takes fewer time points.
+# At 5 the tran bench stopped at ff with a timestep too small, and at 7 the whole modulator did.
+XTRTOL = 3
 
 # Quiet stretches of a clock and the power-up take steps up to 2 ns, where 0.2 ns cost a
 # quarter of the run. The steps through the latch decisions are set by the truncation error.
