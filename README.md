@@ -61,8 +61,8 @@ CPU seconds of each bench at ss_cold, one ngspice thread per run. The modulator 
 
 | Bench | CPU time at ss_cold |
 |---|---|
-| tran (trim search, three resets, above-range segment, ramp: 120 clocks) | 1104 s |
-| psr (trim search, lock, 3 us of ripple) | 257 s |
+| tran (before the change below: trim search, three resets, above-range segment, ramp: 122 clocks) | 1104 s |
+| psr (before the change below: trim search, lock, 3 us of ripple) | 257 s |
 | gain (trim search and AC) | 58 s |
 | memory | 54 s |
 | rdy | 29 s |
@@ -70,7 +70,33 @@ CPU seconds of each bench at ss_cold, one ngspice thread per run. The modulator 
 | clock | 8 s |
 | offset (30 samples, at tt) | about 680 s |
 
-The tran bench misses its budget of 10 CPU minutes per corner. Its 323 MOS instances (DAC 113, quantizer 126, clock generator 53, pre-amplifier and bias 31) are PSP models, which ngspice evaluates at every Newton iteration, and a tolerance of reltol = 1e-4 is needed for the quantizer's decisions. The whole sign-off run took 25 minutes of wall time on 8 cores.
+The modulator benches were then shortened. tran now runs 111 clocks instead of 122: DC segments of 17 clocks (lock is expected at clock 9, and the settled code is the mean of the 8 clocks after it), 6 clocks above full scale (two to reach 127 and the four that events_above_range counts) and the unchanged ramp. The trim search holds each input level for 100 ns instead of 150 ns. Every modulator run takes steps of at most 2 ns where the truncation error allows, where 0.2 ns had been the limit, and saves only the vectors that it reads. reltol stays at 1e-4 and xtrtol at 3. Each version was timed with `signoff sim signoff/abeam_delta.toml BENCH --corner CORNER` while other simulations shared the machine: before the change at commit 722372f, with xtrtol = 5 as a first attempt, and as committed.
+
+| Bench | Corner | Before: CPU s | Before: s per clock | xtrtol 5: CPU s | xtrtol 5: s per clock | Committed: CPU s | Committed: s per clock |
+|---|---|---|---|---|---|---|---|
+| tran | ss_cold | 1812 | 14.8 | 1248 | 11.2 | 1467 | 13.2 |
+| tran | tt | 1706 | 14.0 | 1214 | 10.9 | not run | not run |
+| tran | ff | not run | not run | stopped | stopped | 1524 | 13.7 |
+| psr | ss_cold | 386 | 27.6 | 249 | 17.8 | 305 | 21.8 |
+| psr | tt | 352 | 25.2 | 221 | 15.8 | not run | not run |
+
+The xtrtol = 5 version stopped at ff with a timestep too small 0.63 us after the first clock, so xtrtol is back at 3. The figures of these runs are below. With xtrtol = 5 every decoded code of the DC segments and the above-range segment was identical to the baseline at tt and ss_cold, and so was every ramp code at tt. At ss_cold two ramp clocks (codes 34 and 38) came out one LSB lower, so the ramp's offset moved and ramp_error fell from 0.73 to 0.69 LSB. As committed, every decoded code at ss_cold is identical to the baseline on every clock, and ramp_error moves from 0.735 to 0.723 LSB only because three fewer DC clocks enter the ramp's offset.
+
+| Figure | tt before | tt xtrtol 5 | ss_cold before | ss_cold xtrtol 5 | ss_cold committed | ff committed |
+|---|---|---|---|---|---|---|
+| lock_clocks | 9 | 9 | 9 | 9 | 9 | 9 |
+| ramp_error_lsb | 0.0376 | 0.0375 | 0.735 | 0.688 | 0.723 | 0.0369 |
+| static_offset_lsb | -2.67 | -2.67 | -0.50 | -0.50 | -0.50 | -4.63 |
+| code_above_range | 127 | 127 | 127 | 127 | 127 | 126 |
+| events_above_range | 0 | 0 | 0 | 0 | 0 | 0 |
+| analog_power_uw | 136.7 | 136.8 | 78.1 | 78.2 | 78.2 | 137.7 |
+| trim_code | 2 | 2 | 2 | 2 | 2 | 2 |
+| residue_ripple_mv (psr) | 0.8473 | 0.8470 | 0.7313 | 0.7309 | 0.7312 | not run |
+| hold_gain (psr) | 0.2510 | 0.2510 | 0.2602 | 0.2602 | 0.2602 | not run |
+
+At ff the code above full scale rests at 126, because the static offset of -4.6 LSB puts 1.12 V on level 126, and no event fires there.
+
+The shared machine put the baseline about 1.6 times above the 1104 s of the sign-off run, so the ratio is the measure. As committed, tran takes 0.81 of the baseline at ss_cold, about 890 s when scaled to the sign-off run. That is within the budget of 15 CPU minutes, with almost no room left for the extracted quantizer's parasitics, and it misses the aim of 10 minutes. The xtrtol = 5 version reached 0.69 (about 760 s) but is not safe at ff. Most of what remains is the latch decisions. A clock without an update takes about 275 time points, 180 of them in the 8 ns of the conversion, and a clock with one about 460 (xtrtol 5). Each point costs about four Newton iterations over the 323 PSP instances (DAC 113, quantizer 126, clock generator 53, pre-amplifier and bias 31).
 
 ## Files
 
