@@ -13,7 +13,7 @@ The locked corners pair slow transistors with slow passives and fast with fast, 
 
 ## Results
 
-Every figure comes from `signoff sim crossings/abeam_delta_crossings.toml memory preamp startup rdy clock gain --corner CROSSING -j 1 --out build/crossings/CROSSING`, run once per crossing on the schematics of this tree. The blocks are feedback_dac (memory), preamplifier (preamp), bias (startup), quantizer (rdy), clock_generator (clock) and the whole path with its trim search (gain). signoff prints no CPU time for a deck bench, and these runs were not timed one by one; the README gives the CPU time of each bench at ss_cold.
+Every figure comes from `signoff sim crossings/abeam_delta_crossings.toml memory preamp startup rdy clock gain --corner CROSSING -j 1 --out build/crossings/CROSSING`, run once per crossing on the schematics of this tree. The blocks are feedback_dac (memory), preamplifier (preamp), bias (startup), quantizer (rdy), clock_generator (clock) and the whole path with its trim search (gain). The gain bench's trim search ran with xtrtol = 5 at ss_cold, ff_hot_low and ss_bcs, and with 3 at ff_wcs, because the runs overlapped a change of that setting; at ss_cold the two settings gave the same trim code and G_A within 0.1 %. signoff prints no CPU time for a deck bench, and these runs were not timed one by one; the README gives the CPU time of each bench at ss_cold.
 
 | Bench | Figure | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
