@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl tran psr gain memory unit test signoff gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl tran psr gain memory unit test signoff crossings gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -32,6 +32,18 @@ gain: rtl
 
 memory:
 	signoff sim $(CONFIG) memory --corner $(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings, outside CI. One corner per call, because
+# signoff refuses a deck without {vdd} (clock) once the corners of a call differ in vdd.
+CROSSINGS := crossings/abeam_delta_crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := memory leakage preamp startup rdy clock gain
+
+crossings: rtl gds
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 # TESTS
 unit: rtl

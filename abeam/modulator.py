@@ -3,8 +3,8 @@
 from . import design, measure, ngspice
 
 # ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 3 takes fewer time points;
-# at 5 the whole modulator stopped with a timestep too small in a close StrongARM decision at tt,
-# and at 7 it stopped with the double-tail latch too.
+# at 5 it stopped with a timestep too small at ff, and in a close StrongARM decision at tt, and
+# at 7 it stopped with the double-tail latch too.
 XTRTOL = 3
 
 # Quiet stretches of a clock and the power-up take steps up to 2 ns, where 0.2 ns cost a
