@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl tran psr gain memory unit test signoff crossings gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl tran psr gain memory unit test signoff crossings tran-mismatch gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -44,6 +44,10 @@ crossings: rtl gds
 	status=0; for corner in $(CROSSING_CORNERS); do \
 	    signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# The whole modulator with three fixed mismatch draws at tt, outside CI.
+tran-mismatch: rtl gds
+	signoff sim crossings/abeam_delta_mismatch.toml tran --corner tt --samples 3 -j 3 --out build/tran_mismatch
 
 # TESTS
 unit: rtl
