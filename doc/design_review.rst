@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, and rows 16 to 18 from the first circuit.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with the rows after them from the review of the first circuit and the work that closed it.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 2
      - The C_H2 exchange cancelled only C_H1, so the parasitic of VRES kept 8 % of the old residue.
      - high
-     - C_H1 + C_p = C_H2. With the parasitic measured at about 65 units, C_H2 is 105 units and C_H1 40 units. m is -0.95 % at tt and 0.62 % at ff, but -1.8 % at ss and -3.2 % at ss_cold since the C_S park switch was widened; that miss is listed in signoff/pending.
+     - C_H1 + C_p = C_H2. With PMOS hold switches (row R2) C_H2 is 111 units and C_H1 66 units, and m is -0.24 / +0.18 / -0.67 / +0.49 % (tt / ss / ss_cold / ff), the worse of both step directions.
      - memory bench at every corner (memory_pct); tran
    * - 3
      - C_p pulled G_S to 0.23, so the pre-amplifier needed a gain above 4.4, and the quantizer's top-plate parasitic made alpha 1.06.
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - A 1.14 um MIM unit is below the kit's minimum MIM area.
      - medium
      - Unit of 1.15 um square.
-     - DRC of the drawn quantizer (not drawn yet, listed in signoff/pending)
+     - DRC of the drawn quantizer (signoff/quantizer.toml, zero errors)
    * - 6
      - Model agreement over the search clocks cannot hold near a search threshold.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 12
      - A code resting at 0 or 127, or on a static input, is never refreshed, so hold-node leakage opens a dead zone of tens of LSB after milliseconds.
      - high
-     - conversion_control forces an update (EVT high, CNG low, D unchanged) after 255 clocks without one.
-     - RTL bench case "refresh after 255 idle clocks"; the model's leakage run is not built yet (listed in signoff/pending)
+     - conversion_control forces an update (EVT high, CNG low, D unchanged) after 16 clocks without one (row R3).
+     - RTL bench cases at codes 0, 93 and 127 with the exact interval; leakage bench; the model's idle event rate is not built yet (listed in signoff/pending)
    * - 13
      - The ripple bench measured only half of the residue's movement, since an update at the ripple's trough leaves the coupling of the full swing.
      - medium
@@ -100,5 +100,60 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 18
      - Gate tunnelling of the switches that are on during tracking drives current into the hold node: VRES drifted by 0.24 mV/us in the ripple bench at ff, about 270 pA, and an operating point gave 240 pA at ff and -40 C and 21 pA at tt. The budget of 20 pA at 85 C counted junctions only.
      - medium
-     - None yet. The ripple bench takes its G_S step about the drift's trend; the fix (smaller NMOS halves on VRES, or a lower gate level) is not made yet.
-     - psr at every corner (hold_gain); listed in signoff/pending
+     - PMOS hold switches, which tunnel a tenth of what an NMOS does, and a refresh after 16 idle clocks (row R3).
+     - leakage bench at every corner (hold_drift)
+   * - R1
+     - The quantizer's latch was a double-tail latch, where the specification names a StrongARM latch.
+     - high
+     - A StrongARM latch with a current-limited tail, 12 um by 0.5 um inputs in A B B A with end dummies and a 2 um by 0.5 um cross-coupled NMOS pair, drawn symmetric about the array axis. Its offset is 4.6 mV sigma at its input (30 samples at tt, schematic) against the 4 mV budget, after four sizings, and is listed in signoff/pending. The specification's offset row holds at 1.8 mV against 2.5 mV.
+     - offset (30 samples); rdy and quantizer_codes at every corner on the extracted netlist
+   * - R2
+     - Memory ran from -3.3 % at ss_cold to +0.6 % at ff in both step directions, wider than the 3 % window.
+     - high
+     - The NMOS halves of the transmission gates on VRES released charge that followed the residue. Every switch on TOP, VRES and the C_H2 plates is now a 0.2 um PMOS with its body on VCM, released in order (TOP at PHI2E, the C_H2 plate on VRES at PHI2, the plate on VCM at PHI1), and C_H1 and C_H2 were re-centred to 66 and 111 units. m is -0.67 % to +0.49 % over the corners, both directions.
+     - memory bench at every corner (memory_pct, the worse direction)
+   * - R3
+     - 270 pA of gate tunnelling at ff and -40 C let a DC input near a threshold chatter long before the 255-clock refresh.
+     - high
+     - PMOS switches on the hold node (18 um of on-gate) and a refresh after N_R = 16 idle clocks. The drift over the interval is at most 0.015 LSB at the locked corners and 0.057 LSB at ff, 85 C and 1.08 V.
+     - leakage bench at every corner (hold_drift) and at the hot crossings; RTL bench with the exact interval
+   * - R4
+     - tran took 18 to 29 CPU minutes per corner and the whole CI 174 CPU minutes.
+     - high
+     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. Figures are in the README's CPU table.
+     - tran and psr print cpu_seconds and cpu_per_clock; the CI's wall time and CPU minutes in the README
+   * - R5
+     - The model formed VRES without the hold node's static offset, but the agreement row compares raw codes.
+     - medium
+     - The memory bench prints the hold node's offset o_H for both step directions (-0.53 to +0.01 mV over the corners) for the model to fit. The model is not built yet.
+     - memory bench; agree (listed in signoff/pending)
+   * - R6
+     - LVS fails if the layout adds dummy units and dummy fingers that cells/quantizer.sp lacks.
+     - medium
+     - The 50 ring units of each array and the two input dummy fingers are listed in cells/quantizer.sp with their real connections.
+     - LVS of the drawn quantizer (154 devices match)
+   * - R7
+     - Less channel area on VRES raises the switches' resistance at ss_cold, and charge-cancelling dummies add leakage.
+     - medium
+     - The memory bench prints the settling time constant, the settling error 10 ns after the edge and the leakage beside m. With bottom-plate switches four times wider and a 12 um TOP switch, tau is at most 0.63 ns at ss_cold.
+     - memory bench at every corner
+   * - 19
+     - The tran bench's static offset was -2.7 / -1.2 / -0.5 / -4.6 LSB, and at ff 1.12 V rested at code 126.
+     - high
+     - The park switch's NMOS half injected -9 mV. With every hold switch a PMOS at one bias, the park switch's release cancels what the TOP and C_H2 switches draw. The hold node's offset is -0.53 to +0.01 mV.
+     - tran at every corner (static_offset within 1.5 LSB, code_above_range, events_above_range)
+   * - 20
+     - ramp_error counted the search's last trial when it lay within 1 LSB of the settled code, so the figure read 0.98 LSB at ff once the static offset was near zero.
+     - medium
+     - The counted clocks start after lock and after SEARCH falls, as the architecture's lock timing intends.
+     - tests/test_measure.py (first_low); tran at every corner
+   * - 21
+     - Drawn wires carry 15 to 50 fF per logic net against the schematic's 3 fF, and RDY never rose on the first extracted netlist.
+     - high
+     - Switching tracks spaced apart, the SAR logic about nine times its first sizing, wider latch output inverters, output reset devices and tail, bottom-plate drivers three times wider. RDY is 8.5 / 14.0 / 11.5 / 5.4 ns on the extracted netlist.
+     - rdy and quantizer_codes at every corner, extracted (signoff/quantizer.toml)
+   * - 22
+     - G_S runs from 0.244 at ff to 0.254 at ss_cold against 0.25 within 1 %, because a sixth of the hold node is device and wire capacitance while the MIM corners move by 10 %.
+     - low
+     - None in this architecture. The trim search measures G_S G_A and takes it up. Listed in signoff/pending.
+     - memory bench (hold_gain); trim search in every modulator bench
