@@ -36,6 +36,10 @@ Each entry is a failure met while the first circuit was built, with its cause an
 
 **The quantizer's codes were wrong at the default reltol.** At 1e-3 ngspice took 180 to 240 ps steps through a latch decision, longer than its regeneration time constant, so decisions 0.5 LSB from a threshold flipped. Fix: `reltol=1e-4` for every simulation of the configuration.
 
+**xtrtol = 5 stopped the modulator.** It saved about a sixth of the time points, but at ff the run stopped 0.63 us after the first clock with a timestep too small, and at tt it stopped in a close StrongARM decision. Fix: xtrtol stays at 3, with steps of up to 2 ns in the quiet stretches.
+
+**vntol = 1e-5 changed close decisions at ss_cold.** The 63/64 alternation of the 0.6 V segment became a steady 63, so the DC decisions depend on the Newton tolerance. Not adopted.
+
 ## Pre-amplifier and bias
 
 **The bias current followed VDDA by 6 % per 100 mV.** DIBL of the degenerated core NMOS caused it. Fix: an NMOS cascode on that device, biased from a long narrow diode, which gives 0.7 % per 100 mV.
@@ -79,6 +83,22 @@ Each entry is a failure met while the first circuit was built, with its cause an
 **RDY fell when SMP rose, racing the logic's clock edge.** Once the logic clock trailed SMP by a few hundred ps more, the logic saw RDY low at every edge, took no step in normal operation, and the ramp went untracked by 57 LSB at every corner. Fix: RDY holds itself high while SMP is high and falls when the next sampling ends.
 
 **RDY rose 25 ps before Q at ff.** Q rose through two series PMOS into its load. Fix: stronger output gates and a delay cell on RDY.
+
+## Layout of the quantizer
+
+**RDY never rose on the first extracted netlist.** The SAR logic was sized for 3 fF wire estimates, the drawn nets reached 15 to 100 fF (45 fF of coupling between convert and clear alone), and the latch fired again before the next bit was armed. Fix: long switching tracks spaced apart, complementary devices sharing slots, nets with disjoint spans sharing tracks, and the logic resized to about nine times its first sizing in three steps. The LSB's pass gate stayed at 0.3 um, because wider it loaded one latch output and gave three code errors at ff.
+
+**The double-tail latch was 3 LSB off on the extracted netlist, and the first StrongARM layout about -4 mV.** The clock and tail nodes coupled unequally into the two sides (fall_p to the tail 2.5 fF against 1.0 fF, the outputs to VSS 6.9 fF against 3.3 fF, and the switch wire ran beside one output). Fix: the differential tracks are paired between VSS shields, the input halves face each other, the tail sits on the axis under the switch wire, and the clock leaves on both sides of the outputs.
+
+**RDY at 18 ns at ss once drawn.** Fix: idle gate pull-ups and the latch's output reset devices doubled, the tail widened to 2 um, then the bottom-plate drivers tripled so that the DAC settles between decisions at ff. RDY is 14.0 ns at ss on the extracted netlist.
+
+**The half step came late and its midpoint drooped by 40 mV.** About 15 fF of wire on bottom_half hung on 0.3 um devices. Fix: 1 um half-step drivers.
+
+**The top-plate parasitic was about 49 fF a side, not 20 fF.** Fix: 104 fixed units instead of 111. The loop gain read from the top-plate waveforms of one rdy run at tt is 0.99 to 1.00; no row checks alpha on its own.
+
+**DRC and LVS slips while drawing.** Source and drain jogs on Metal2 0.20 um apart (M2.b), lone via pads under the minimum metal area (M2.d to M4.d), a TopMetal1 VDDA strip 1.51 um from the array ring (TM1.b), a Metal5 VSS spine that crossed the channel's tracks and shorted VSS and VDDA to the references, and a centre unit whose bottom plate floated among switched units. Fix: 0.29 um jogs, 0.38 um pads on lone via stacks, the strip placed from the ring, spines outside every block, and a switched block whose corner units join the VSS mesh.
+
+**A failed layout script left a stale GDS.** `klayout -zz -r` returns 0 on SystemExit. Fix: the script raises RuntimeError, which exits with 1.
 
 ## Clock generator and logic
 
