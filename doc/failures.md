@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures come from block benches run with `signoff sim` or plain ngspice at the corner named.
+Each entry is a failure met while the circuit was built and closed over its corners, with its cause and the fix. Figures come from block benches run with `signoff sim` or plain ngspice at the corner named.
 
 ## Feedback DAC and hold node
 
