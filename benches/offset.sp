@@ -62,10 +62,11 @@ set gain_value = "$&gain"
 
 * LATCH TRIP
 * The first decision sets Q3 when the input lies above -0.5 LSB_q, the mid-tread threshold.
+* Six halvings of the 40 mV window leave 0.6 mV at the latch, 0.16 mV at VRES.
 * Values live in control variables, since each transient opens a new plot.
 set low = -0.024
 set high = 0.016
-repeat 8
+repeat 6
   let middle = ($low + $high) / 2
   set middle_value = "$&middle"
   alterparam difference = $middle_value
