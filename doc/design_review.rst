@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 2
      - The C_H2 exchange cancelled only C_H1, so the parasitic of VRES kept 8 % of the old residue.
      - high
-     - C_H1 + C_p = C_H2. With PMOS hold switches (row R2) C_H2 is 111 units and C_H1 66 units, and m is -0.24 / +0.18 / -0.67 / +0.49 % (tt / ss / ss_cold / ff), the worse of both step directions.
+     - C_H1 + C_p = C_H2. With PMOS hold switches (row R2) C_H2 is 111 units and C_H1 66 units, and m is -0.19 / +0.23 / -0.58 / +0.49 % (tt / ss / ss_cold / ff) in the sign-off run, the worse of both step directions.
      - memory bench at every corner (memory_pct); tran
    * - 3
      - C_p pulled G_S to 0.23, so the pre-amplifier needed a gain above 4.4, and the quantizer's top-plate parasitic made alpha 1.06.
@@ -105,12 +105,12 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R1
      - The quantizer's latch was a double-tail latch, where the specification names a StrongARM latch.
      - high
-     - A StrongARM latch with a current-limited tail, 12 um by 0.5 um inputs in A B B A with end dummies and a 2 um by 0.5 um cross-coupled NMOS pair, drawn symmetric about the array axis. Its offset is 4.6 mV sigma at its input (30 samples at tt, schematic) against the 4 mV budget, after four sizings, and is listed in signoff/pending. The specification's offset row holds at 1.8 mV against 2.5 mV.
+     - A StrongARM latch with a current-limited tail, 12 um by 0.5 um inputs in A B B A with end dummies and a 2 um by 0.5 um cross-coupled NMOS pair, drawn symmetric about the array axis. Its offset is 4.6 mV sigma at its input (30 samples at tt, schematic) against the 4 mV budget, after four sizings, and is listed in signoff/pending. The specification's offset row holds at 1.98 mV against 2.5 mV with the extracted latch.
      - offset (30 samples); rdy and quantizer_codes at every corner on the extracted netlist
    * - R2
      - Memory ran from -3.3 % at ss_cold to +0.6 % at ff in both step directions, wider than the 3 % window.
      - high
-     - The NMOS halves of the transmission gates on VRES released charge that followed the residue. Every switch on TOP, VRES and the C_H2 plates is now a 0.2 um PMOS with its body on VCM, released in order (TOP at PHI2E, the C_H2 plate on VRES at PHI2, the plate on VCM at PHI1), and C_H1 and C_H2 were re-centred to 66 and 111 units. m is -0.67 % to +0.49 % over the corners, both directions.
+     - The NMOS halves of the transmission gates on VRES released charge that followed the residue. Every switch on TOP, VRES and the C_H2 plates is now a 0.2 um PMOS with its body on VCM, released in order (TOP at PHI2E, the C_H2 plate on VRES at PHI2, the plate on VCM at PHI1), and C_H1 and C_H2 were re-centred to 66 and 111 units. m is -0.58 % to +0.49 % over the corners, both directions, in the sign-off run. At the crossings it reaches +2.50 % (ss_bcs) and +1.52 % (ff_hot_low), which no re-centring closes; listed in signoff/pending.
      - memory bench at every corner (memory_pct, the worse direction)
    * - R3
      - 270 pA of gate tunnelling at ff and -40 C let a DC input near a threshold chatter long before the 255-clock refresh.
@@ -120,7 +120,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R4
      - tran took 18 to 29 CPU minutes per corner and the whole CI 174 CPU minutes.
      - high
-     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. Figures are in the README's CPU table.
+     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. tran still takes 1944 CPU s at ss_cold against 900 s and the CI 39.8 minutes and 207 CPU minutes, with the extracted quantizer; listed in signoff/pending.
      - tran and psr print cpu_seconds and cpu_per_clock; the CI's wall time and CPU minutes in the README
    * - R5
      - The model formed VRES without the hold node's static offset, but the agreement row compares raw codes.

@@ -14,97 +14,105 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `make test` made on a clean clone of this tree (commit 07b32f2, 2026-12-20; later commits change documents and comments only), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). "Transistors" means the whole modulator with every analog block on transistors and the logic in Icarus; "schematic" means one block's schematic with its real load. The quantizer is not drawn yet, so the rows that ask for its extracted netlist use its schematic.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit 747d60f, 2026-12-21; later commits change documents only), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, and "schematic" one block's schematic with its real load.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Lock from reset (worst of 0.6, 1.05, 0.15 V) | 16 clocks | 9 | 8 | 9 | 9 | transistors, quantizer schematic | tran |
-| Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.60 | 0.73 | 0.04 | transistors, quantizer schematic | tran |
-| Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 137 uW | 130 uW | 78 uW | 138 uW | transistors | tran |
-| VDDD power, beside it | none | 28 uW | 22 uW | 21 uW | 38 uW | transistors | tran |
-| Supply ripple, peak-to-peak of the held residue at the input | 1 mV | 0.85 mV | 0.79 mV | 0.73 mV | 0.90 mV | transistors | psr |
-| Pre-amplifier gain at the chosen code | 3.6 to 4.4 | 4.06 | 3.97 | 3.85 | 4.33 | schematic | gain |
-| Chosen trim code | none | 2 | 3 | 2 | 2 | schematic | gain |
-| Loop gain G_S G_A / alpha at that code | within 4 % of 1 | 0.978 | 1.021 | 1.010 | 0.965 | schematic | gain |
-| RDY after the end of sampling | 15 ns | 6.6 ns | 10.2 ns | 8.6 ns | 4.5 ns | schematic | rdy |
-| Hold-node memory m | 1.5 % (design budget) | -0.95 % | -1.78 % | -3.23 % | 0.62 % | schematic | memory |
-| Events above full scale (VIN = 1.12 V) | 0 | 0 | 0 | 0 | 0 | transistors | tran |
-| Bias settling after a 10 ns / 100 us VDDA ramp | 5 us | 1.09 / 0.00 us | 1.10 / 0.00 us | 1.19 / 0.00 us | 1.09 / 0.00 us | schematic | startup |
-| Offset at VRES, pre-amplifier and latch, 30 samples at tt | 2.5 mV sigma | 1.83 mV | - | - | - | schematic, mismatch | offset |
+| Lock from reset (worst of 0.6, 1.05, 0.15 V) | 16 clocks | 9 | 9 | 9 | 9 | transistors | tran |
+| Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.88 | 0.86 | 0.04 | transistors | tran |
+| Static offset that ramp_error removes | 1.5 LSB (design budget) | -0.33 | -0.67 | -0.33 | -0.33 | transistors | tran |
+| Code and events with VIN at 1.12 V, above full scale | 127, 0 events | 127, 0 | 127, 0 | 127, 0 | 127, 0 | transistors | tran |
+| Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 146 uW | 138 uW | 87 uW | 147 uW | transistors | tran |
+| VDDD power, beside it | none | 95 uW | 73 uW | 70 uW | 127 uW | transistors | tran |
+| Supply ripple, peak-to-peak of the held residue at the input | 1 mV | 0.85 mV | 0.79 mV | 0.73 mV | 0.89 mV | transistors | psr |
+| Pre-amplifier gain at the chosen code | 3.6 to 4.4 | 3.85 | 3.97 | 3.85 | 4.10 | schematic, extracted quantizer as load | gain |
+| Chosen trim code | none | 1 | 3 | 2 | 1 | schematic | gain |
+| Loop gain G_S G_A / alpha at that code | within 4 % of 1 | 0.976 | 0.998 | 0.991 | 1.024 | schematic | gain |
+| RDY after the end of sampling | 15 ns | 8.5 ns | 14.0 ns | 11.5 ns | 5.4 ns | extracted | rdy (both configurations) |
+| Quantizer codes off ideal, -8 to +8 LSB | 0 | 0 | 0 | 0 | 0 | extracted | rdy |
+| Hold-node memory m, worse step direction | 1.5 % (design budget) | -0.19 % | +0.23 % | -0.58 % | +0.49 % | schematic | memory |
+| Hold-node drift over the 16-clock refresh interval | 0.1 LSB (design budget) | 0.006 | 0.003 | 0.005 | 0.015 | schematic | leakage |
+| Bias settling after a 10 ns / 100 us VDDA ramp | 5 us | 1.09 / 0 us | 1.10 / 0 us | 1.19 / 0 us | 1.09 / 0 us | schematic | startup |
+| Offset at VRES, pre-amplifier and latch, 30 samples at tt | 2.5 mV sigma | 1.98 mV | - | - | - | schematic, extracted latch, mismatch | offset |
+| DAC step from code 63 to 64 less 1 LSB, 10 samples at tt | 0.5 LSB (design budget) | -0.13 to +0.14 | - | - | - | schematic, mismatch | carry |
+| Memory with mismatch, 10 samples at tt | 1.5 % (design budget) | -0.71 to -0.11 % | - | - | - | schematic, mismatch | carry |
+
+Margins under 20 % and what sets them:
+- RDY at ss is 0.96 ns (6 %) inside its limit. Most of the conversion is the SAR logic's four arming loops, each about 1.5 ns at 85 C and 1.08 V on drawn wires of 15 to 50 fF, and the latch's decisions, which its current-limited tail keeps slow for offset. ss_cold, with wider rppd margins, reads 11.5 ns.
+- Ramp error at ss and ss_cold is 12 % and 14 % inside its limit. Every ramp input sits 0.4 LSB above a DAC level (0.15 V is code 6.4), 0.1 LSB from a quantizer threshold, so a shift of 0.1 LSB near the turn of the ramp moves five or six codes down by one LSB together. The figure is then that LSB less the mean's share.
+- Supply ripple at ff is 11 % inside its limit. The coupling is A1's gate-drain capacitance to its resistively loaded drains, 5.2 fF, and the hold gain is lowest at ff (G_S = 0.244), which raises the figure referred to the input.
+
+The drawn quantizer signs off on its own: `signoff run signoff/quantizer.toml` ends in SIGNOFF PASS with zero DRC errors, an LVS match of 154 devices and 13 ports, RDY within 15 ns at every corner on the extracted netlist and the planted layout fault (a missing via on the N array's bottom plates) caught by LVS. Its area is 20,384 um2 (171.4 um by 118.9 um), with 902 fF of extracted wiring.
+
+![Drawn residue quantizer](doc/quantizer_layout.png)
+
+The figure above is made from build/gds/quantizer.gds by `make layout-png` (layout/plot.py). The P array is on the left and the N array on the right, each with its ring of dummy units, the StrongARM latch and its output row sit on the axis between them, the bottom-plate drivers and the half-step divider are at the array edges, and the SAR logic fills the bottom rows.
 
 Open items, each with its reason in `signoff/pending`:
 - The real-number model is not built, so SNDR, the model's agreement, the event reduction and the logic's model bench have no figure yet.
-- The logic's Icarus reset test with an unknown-output count and its OpenROAD flow (slack and violations) are not built yet.
-- The quantizer is not drawn, so no figure comes from an extracted netlist yet.
-- The hold node's memory misses its 1.5 % design budget at ss and ss_cold since the C_S park switch was widened.
-- Gate tunnelling of the switches on the hold node drives up to 270 pA into VRES at ff, against a 20 pA budget.
-- Three planted faults (model, layout, logic) wait for their parts; the circuit fault on the bias start-up is in place.
+- The logic's Icarus reset test and its OpenROAD flow (slack and violations) are not built yet, and neither are the model's and the logic's planted faults.
+- The StrongARM latch has 4.6 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.98 mV.
+- G_S spreads from 0.244 to 0.254 over the corners against 0.25 within 1 %; the trim search takes it up.
+- At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range.
+- tran, psr and the whole CI miss their CPU budgets (below).
 
 ## Use
 
 ```
 make tran CORNER=ss     # search-and-ramp bench of the whole modulator at one corner
-make test               # unit tests, then the whole sign-off
+make gds                # draws build/gds/quantizer.gds
+make lvs                # draws and extracts the quantizer (build/extracted/quantizer.spice)
+make test               # unit tests, then both sign-off configurations
 ```
 
-`make psr`, `make gain` and `make memory` run the other modulator benches at one corner in the same way. The logic is compiled from source by `make rtl`, which the targets above run first. `.ci/run` installs pytest and runs `make test`.
+`make psr`, `make gain` and `make memory` run the other modulator benches at one corner in the same way. `make crossings` runs each block's shortest bench at the crossings of doc/crossings.md, `make tran-mismatch` runs tran at tt with three mismatch draws, and `make layout-png` redraws the layout picture; none of these is part of CI. The logic is compiled from source by `make rtl`, which the targets above run first. `.ci/run` installs pytest and runs `make test`.
 
-The sign-off command `signoff` is a tool that this project needs; it is installed on the project's machines and is not part of the repository. `make test` ends with `signoff run signoff/abeam_delta.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The sign-off command `signoff` is a tool that this project needs; it is installed on the project's machines and is not part of the repository. `make test` runs `signoff run signoff/quantizer.toml` and then `signoff run signoff/abeam_delta.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the modulator's verdict is SIGNOFF OPEN.
 
 ## Design constant
 
-The sampling instant of every bench, and of the model to come, is the end of sampling less tau_d = 3.5 ns, the pre-amplifier's group delay at tt and trim code 2 with the quantizer as load (preamp bench at tt, 3.49 ns; gain bench at tt, 3.43 ns).
+The sampling instant of every bench, and of the model to come, is the end of sampling less tau_d = 3.5 ns, the pre-amplifier's group delay at tt and trim code 2 with the quantizer's schematic as load (preamp bench at tt, 3.49 ns). With the extracted quantizer as load the gain bench reads 3.66 ns at tt and 3.20 to 4.10 ns over the corners, so tau_d stays within 0.2 ns of tt.
+
+## Mismatch of the whole modulator
+
+tran was run once at tt with three fixed mismatch draws of every device (`make tran-mismatch`, outside CI, on the cells of commit fae15b2 with the extracted quantizer).
+
+| Draw | Lock | Ramp error | Static offset | Trim code | Analog power |
+|---|---|---|---|---|---|
+| none | 9 | 0.037 LSB | -0.33 LSB | 1 | 146 uW |
+| 1 | 8 | 0.037 LSB | +2.67 LSB | 2 | 148 uW |
+| 2 | 8 | 0.037 LSB | +0.67 LSB | 3 | 142 uW |
+| 3 | SAMPLE3 |
+
+The static offset moves with the pre-amplifier's and latch's offset (1.98 mV sigma at VRES, about 1 LSB at the input), which ramp_error removes and the lock judgement shares across the three DC inputs.
 
 ## CPU time
 
-CPU seconds of each bench at ss_cold, one ngspice thread per run. The modulator benches report their own CPU time (`cpu_seconds`, the Python driver and its ngspice runs) in the sign-off run above; the block benches were timed with `signoff sim ... --corner ss_cold` on the same machine.
+CPU seconds of each bench at ss_cold in the sign-off run above, one ngspice thread per run, with eight runs sharing the machine. tran and psr print their own CPU time (`cpu_seconds`, the Python driver and its ngspice runs, and `cpu_per_clock`); the deck benches are timed by their run folders and include waiting for a core.
 
-| Bench | CPU time at ss_cold |
-|---|---|
-| tran (before the change below: trim search, three resets, above-range segment, ramp: 122 clocks) | 1104 s |
-| psr (before the change below: trim search, lock, 3 us of ripple) | 257 s |
-| gain (trim search and AC) | 58 s |
-| memory | 54 s |
-| rdy | 29 s |
-| startup (both ramps) | 5 s |
-| clock | 8 s |
-| offset (30 samples, at tt) | about 680 s |
+| Bench | ss_cold | Budget |
+|---|---|---|
+| tran (trim search, three resets, above-range segment, ramp: 111 clocks) | 1944 s (17.5 s per clock) | 900 s |
+| psr (trim search, 14 clocks, 3 us of ripple) | 373 s | 300 s |
+| gain (trim search and AC) | about 114 s | |
+| memory (both step directions) | about 162 s | |
+| rdy (extracted quantizer) | about 131 s | |
+| leakage | about 38 s | |
+| startup (both ramps) | about 2 s | |
+| offset (30 samples, at tt) | about 1360 s in all | |
+| carry (10 samples, at tt) | about 409 s in all | |
 
-The modulator benches were then shortened. tran now runs 111 clocks instead of 122: DC segments of 17 clocks (lock is expected at clock 9, and the settled code is the mean of the 8 clocks after it), 6 clocks above full scale (two to reach 127 and the four that events_above_range counts) and the unchanged ramp. The trim search holds each input level for 100 ns instead of 150 ns. Every modulator run takes steps of at most 2 ns where the truncation error allows, where 0.2 ns had been the limit, and saves only the vectors that it reads. reltol stays at 1e-4 and xtrtol at 3. Each version was timed with `signoff sim signoff/abeam_delta.toml BENCH --corner CORNER` while other simulations shared the machine: before the change at commit 722372f, with xtrtol = 5 as a first attempt, and as committed.
-
-| Bench | Corner | Before: CPU s | Before: s per clock | xtrtol 5: CPU s | xtrtol 5: s per clock | Committed: CPU s | Committed: s per clock |
-|---|---|---|---|---|---|---|---|
-| tran | ss_cold | 1812 | 14.8 | 1248 | 11.2 | 1467 | 13.2 |
-| tran | tt | 1706 | 14.0 | 1214 | 10.9 | not run | not run |
-| tran | ff | not run | not run | stopped | stopped | 1524 | 13.7 |
-| psr | ss_cold | 386 | 27.6 | 249 | 17.8 | 305 | 21.8 |
-| psr | tt | 352 | 25.2 | 221 | 15.8 | not run | not run |
-
-The xtrtol = 5 version stopped at ff with a timestep too small 0.63 us after the first clock, so xtrtol is back at 3. The figures of these runs are below. With xtrtol = 5 every decoded code of the DC segments and the above-range segment was identical to the baseline at tt and ss_cold, and so was every ramp code at tt. At ss_cold two ramp clocks (codes 34 and 38) came out one LSB lower, so the ramp's offset moved and ramp_error fell from 0.73 to 0.69 LSB. As committed, every decoded code at ss_cold is identical to the baseline on every clock, and ramp_error moves from 0.735 to 0.723 LSB only because three fewer DC clocks enter the ramp's offset.
-
-| Figure | tt before | tt xtrtol 5 | ss_cold before | ss_cold xtrtol 5 | ss_cold committed | ff committed |
-|---|---|---|---|---|---|---|
-| lock_clocks | 9 | 9 | 9 | 9 | 9 | 9 |
-| ramp_error_lsb | 0.0376 | 0.0375 | 0.735 | 0.688 | 0.723 | 0.0369 |
-| static_offset_lsb | -2.67 | -2.67 | -0.50 | -0.50 | -0.50 | -4.63 |
-| code_above_range | 127 | 127 | 127 | 127 | 127 | 126 |
-| events_above_range | 0 | 0 | 0 | 0 | 0 | 0 |
-| analog_power_uw | 136.7 | 136.8 | 78.1 | 78.2 | 78.2 | 137.7 |
-| trim_code | 2 | 2 | 2 | 2 | 2 | 2 |
-| residue_ripple_mv (psr) | 0.8473 | 0.8470 | 0.7313 | 0.7309 | 0.7312 | not run |
-| hold_gain (psr) | 0.2510 | 0.2510 | 0.2602 | 0.2602 | 0.2602 | not run |
-
-At ff the code above full scale rests at 126, because the static offset of -4.6 LSB puts 1.12 V on level 126, and no event fires there.
-
-The shared machine put the baseline about 1.6 times above the 1104 s of the sign-off run, so the ratio is the measure. As committed, tran takes 0.81 of the baseline at ss_cold, about 890 s when scaled to the sign-off run. That is within the budget of 15 CPU minutes, with almost no room left for the extracted quantizer's parasitics, and it misses the aim of 10 minutes. The xtrtol = 5 version reached 0.69 (about 760 s) but is not safe at ff. Most of what remains is the latch decisions. A clock without an update takes about 275 time points, 180 of them in the 8 ns of the conversion, and a clock with one about 460 (xtrtol 5). Each point costs about four Newton iterations over the 323 PSP instances (DAC 113, quantizer 126, clock generator 53, pre-amplifier and bias 31).
+`.ci/run` took 39.8 minutes of wall time and 207 CPU minutes on 8 cores (budgets 30 minutes and 200 CPU minutes), while one other simulation shared the machine. tran at the four corners is the critical path. The benches were shortened (17-clock DC segments, 6 clocks above full scale, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved), which took 0.81 of the time at ss_cold on the schematic quantizer. The extracted quantizer and the StrongARM latch then added about a third: its 827 extracted capacitors, SAR logic sized for drawn wires and sharper decisions. Three further attempts failed: xtrtol = 5 (0.69 of the time) stopped the modulator with a timestep too small at ff and in a close decision at tt, Gear integration took twice the time, and vntol = 1e-5 changed close decisions at ss_cold. A clock without an update takes about 275 time points, 180 of them in the 8 ns of the conversion, each about four Newton iterations over the PSP devices.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level abeam_delta.sp |
+| layout/ | the quantizer's klayout.db script and its plot script |
 | rtl/ | conversion_control.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python drivers of the modulator benches |
 | abeam/ | bench fixture, trim search and the measurements, with tests in tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| crossings/ | configurations of the crossings and of the mismatch run, outside CI |
+| doc/ | design review table, design failures, crossings and the layout picture |
