@@ -82,9 +82,9 @@ tran was run once at tt with three fixed mismatch draws of every device (`make t
 | none | 9 | 0.037 LSB | -0.33 LSB | 1 | 146 uW |
 | 1 | 8 | 0.037 LSB | +2.67 LSB | 2 | 148 uW |
 | 2 | 8 | 0.037 LSB | +0.67 LSB | 3 | 142 uW |
-| 3 | SAMPLE3 |
+| 3 | 9 | 0.037 LSB | -2.00 LSB | 3 | 144 uW |
 
-The static offset moves with the pre-amplifier's and latch's offset (1.98 mV sigma at VRES, about 1 LSB at the input), which ramp_error removes and the lock judgement shares across the three DC inputs.
+Every draw locks within 9 clocks and tracks the ramp within 0.04 LSB. The static offset moves with the pre-amplifier's and latch's offset (1.98 mV sigma at VRES, about 1 LSB at the input), which ramp_error removes and the lock judgement shares across the three DC inputs. Each run took about 1900 to 2000 CPU s.
 
 ## CPU time
 
