@@ -158,7 +158,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - None in this architecture. The trim search measures G_S G_A and takes it up. Listed in signoff/pending.
      - memory bench (hold_gain); trim search in every modulator bench
    * - 23
-     - With the C_H2 plate on VCM released at PHI1, VRES moves by +37 to +70 mV during the update at ss_cold (the sign-off run's memory deck at ss_cold, rerun with its waveforms written), so the pre-amplifier output swings by up to 175 mV and settles back within the sampling phase.
+     - With the C_H2 plate on VCM released at PHI1, VRES moves by +37 to +70 mV during the update at ss_cold and ss, and dips by up to 18 mV when C_H2 rejoins at ss (the sign-off run's memory decks at ss_cold and ss, rerun with their waveforms written), so the pre-amplifier output swings by up to 205 mV and settles back within the sampling phase.
      - medium
      - None yet. 0.4 mV (0.05 LSB_q) of the settling is left at the end of sampling at ss_cold, which is the planned settling budget, and ramp_error at ss and ss_cold (0.88 and 0.86 LSB) may carry part of it.
      - memory bench at every corner (tau and the 10 ns settling error); tran
