@@ -100,12 +100,13 @@ TRIM_STEP = 2 * design.LSB
 TRIM_HALF = 100e-9
 
 
-def trim_search(folder, settings):
+def trim_search(folder, settings, details=None):
     """Measures G_S and G_A at each trim code on the whole modulator, and picks the code.
 
     The reset holds the code at 64 and the clock stops high after three updates, so the hold
     node tracks VIN through the DAC while the quantizer samples. VIN then steps by 2 LSB about
-    the DAC level at each code in turn.
+    the DAC level at each code in turn. A details dictionary, where given, receives each
+    code's pre-amplifier output offset, VQP - VQN less G_A times VRES - VCM.
     """
     vin, trim1, trim0 = [(0.0, design.VCM)], [(0.0, 0.0)], [(0.0, 0.0)]
     samples = []
@@ -140,5 +141,9 @@ def trim_search(folder, settings):
         if step_in <= 0 or step_res == 0:
             raise measure.MeasureError(f"trim code {code}: the input step gave no residue step")
         gains[code] = (step_res / step_in, step_q / step_res)
+        if details is not None:
+            middle_q = (values[f"q_high{code}"] + values[f"q_low{code}"]) / 2
+            middle_res = (values[f"res_high{code}"] + values[f"res_low{code}"]) / 2
+            details[code] = {"offset": middle_q - gains[code][1] * middle_res}
     code, total = measure.choose_trim(gains)
     return code, total, gains
