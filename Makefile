@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl tran psr gain memory unit test signoff crossings tran-mismatch gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl tran psr gain memory agree unit test signoff crossings tran-mismatch model-mismatch gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -33,6 +33,18 @@ gain: rtl
 memory:
 	signoff sim $(CONFIG) memory --corner $(CORNER)
 
+agree: rtl gds
+	signoff sim $(CONFIG) agree --corner $(CORNER)
+
+# REAL-NUMBER MODEL
+# The model bench at ss, with its block runs; the spectrum is left in build/model_sndr.
+MODEL_RUN := build/model_sndr/spec/model/ss
+
+model-sndr: rtl gds
+	signoff sim $(CONFIG) model --corner ss --out build/model_sndr
+	@grep -h "^sndr_db" $(MODEL_RUN)/command.log
+	@echo "spectrum: $(MODEL_RUN)/spectrum.csv"
+
 # CROSSINGS
 # Each block's shortest bench once at the crossings, outside CI. One corner per call, because
 # signoff refuses a deck without {vdd} (clock) once the corners of a call differ in vdd.
@@ -54,6 +66,8 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl gds
+	@mkdir -p build
+	@echo "sign-off run of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), $$(date -u +%F)" > build/signoff_run.txt
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/quantizer.toml -j $(JOBS)
@@ -71,10 +85,16 @@ lvs: gds
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/quantizer.gds doc/quantizer_layout.png
 
-# NOT BUILT YET
-model-sndr datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# The model at ss with 30 seeded mismatch draws, outside CI.
+model-mismatch: rtl gds
+	signoff sim crossings/abeam_delta_model_mismatch.toml model_mismatch --corner ss --out build/model_mismatch
+
+# DATASHEET
+# Tables and plots of doc/datasheet.md come from the last whole sign-off run (make signoff).
+SIGNOFF_RUN := build/signoff/abeam_delta
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN) doc
 
 clean:
 	rm -rf build

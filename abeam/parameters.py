@@ -87,8 +87,11 @@ meas tran unit_current avg i(vprobe) from=1100n to=1300n
 """
 
 
-def hold_node(folder, settings):
-    """G_S, m and o_H for both step directions, the leakage and the hold capacitance."""
+def hold_node(folder, settings, weights):
+    """G_S, m and o_H for both step directions, the leakage and the hold capacitance.
+
+    o_H is taken against the DAC level of code 56 from the netlist's unit counts.
+    """
     text = ngspice.run("hold", hold_body(), folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     names = [f"residue{index}" for index in range(1, 7)] + [
         "vcm_held", "vin_held", "vrefp_held", "vrefn_held", "drift_start", "drift_end",
@@ -99,7 +102,8 @@ def hold_node(folder, settings):
     if not 0.1 < hold_gain < 0.5:
         raise measure.MeasureError(f"G_S of {hold_gain:.4f} is no hold-node gain")
     lsb = (value["vrefp_held"] - value["vrefn_held"]) / design.CODES
-    ideal = hold_gain * (value["vin_held"] - value["vrefn_held"] - 56 * lsb)
+    level = sum(weight for bit, weight in enumerate(weights) if 56 >> bit & 1)
+    ideal = hold_gain * (value["vin_held"] - value["vrefn_held"] - level * lsb)
     memory_down = measure.memory_fraction(residue[0], residue[1], residue[2])
     memory_up = measure.memory_fraction(residue[3], residue[4], residue[5])
     offset_down = residue[2] - value["vcm_held"] - ideal - memory_down * (residue[1] - value["vcm_held"])
@@ -285,7 +289,10 @@ UNIT = re.compile(r"(?im)^\s*\.subckt\s+dac_unit(\d+)\b")
 
 
 def dac_weights(netlist):
-    """Unit counts on the bottom plates BOT6 to BOT0 of feedback_dac, read from the netlist."""
+    """Unit counts on the bottom plates BOT0 to BOT6 of feedback_dac, read from the netlist.
+
+    The counts are taken as they stand, so a bank of the wrong size reaches the model.
+    """
     text = open(netlist).read()
     sizes = {int(size) for size in UNIT.findall(text)}
     body = re.search(r"(?ims)^\s*\.subckt\s+feedback_dac\b(.*?)^\s*\.ends", text)
@@ -298,8 +305,8 @@ def dac_weights(netlist):
             match = re.fullmatch(r"(?i)bot(\d)", words[2])
             if match:
                 weights[int(match[1])] += int(words[3][8:])
-    if weights != [2 ** bit for bit in range(7)]:
-        raise measure.MeasureError(f"the DAC's bits hold {weights} units, not a binary set")
+    if min(weights) < 1:
+        raise measure.MeasureError(f"a bit of the DAC holds no unit ({weights}), so the netlist is not read right")
     return weights
 
 
@@ -313,10 +320,10 @@ def collect(folder, settings, code=None):
     details = {}
     chosen, total, gains = modulator.trim_search(folder, settings, details)
     code = chosen if code is None else code
-    hold = hold_node(folder, settings)
+    weights = dac_weights(settings["SIGNOFF_NETLIST"])
+    hold = hold_node(folder, settings, weights)
     amplifier = preamplifier(folder, settings, code)
     converter = quantizer(folder, settings)
-    weights = dac_weights(settings["SIGNOFF_NETLIST"])
     gain = gains[code][1]
     parameters = {
         "vcm": design.VCM, "vrefp": design.VREFP, "vrefn": design.VREFN,

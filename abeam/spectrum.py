@@ -56,3 +56,10 @@ def band_bins(band, rate, points):
     if bins < 2:
         raise SpectrumError(f"a band of {band} Hz holds no bins")
     return bins
+
+
+def dbfs(samples, full_scale):
+    """Power of each bin in dB against a full-scale sine of the given amplitude."""
+    spectrum = power_spectrum(samples)
+    reference = full_scale ** 2 / 2
+    return [10 * math.log10(max(power, 1e-30) / reference) for power in spectrum]

@@ -42,6 +42,9 @@ def main():
     codes = [record["code"] for record in records[LEAD_CLOCKS:]]
     sndr = spectrum.sndr(codes, cycles, spectrum.band_bins(BAND, RATE, POINTS))
     (folder / "tone_codes.txt").write_text("\n".join(map(str, codes)) + "\n")
+    levels = spectrum.dbfs(codes, design.CODES / 2)
+    (folder / "spectrum.csv").write_text("frequency_hz,power_dbfs\n" + "".join(
+        f"{index * RATE / POINTS:.1f},{level:.2f}\n" for index, level in enumerate(levels)))
 
     ngspice.report({
         "sndr_db": sndr, "tone_hz": sine[1], "trim_code": notes["trim_code"],

@@ -16,18 +16,25 @@ RIPPLE_FREQUENCY = 1e6
 RIPPLE_PERIODS = 3
 
 
+def windows():
+    """VIN step, trend window, start of the ripple and end of the run.
+
+    The clock stops low after the lock, so no update can fire during the ripple.
+    """
+    clock_end = FIRST_EDGE + LOCK_CLOCKS * T
+    step_at = clock_end + 300e-9
+    trend = (step_at + 300e-9, step_at + 800e-9)
+    ripple_start = trend[1]
+    return step_at, trend, ripple_start, ripple_start + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+
+
 def main():
     settings = ngspice.environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     code, total, gains = modulator.trim_search(folder, settings)
     ngspice.note(f"trim: code {code}, G_total {total:.4f}")
 
-    # The clock stops low after the lock, so no update can fire during the ripple.
-    clock_end = FIRST_EDGE + LOCK_CLOCKS * T
-    step_at = clock_end + 300e-9
-    trend = (step_at + 300e-9, step_at + 800e-9)
-    ripple_start = trend[1]
-    stop = ripple_start + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+    step_at, trend, ripple_start, stop = windows()
     clock = modulator.clock_edges(LOCK_CLOCKS, FIRST_EDGE)
     reset = modulator.reset_start() + [(FIRST_EDGE + 30e-9, 0.0), (FIRST_EDGE + 30.2e-9, "{vddd}")]
     vin = [(0.0, design.VCM), (step_at, design.VCM), (step_at + 1e-9, design.VCM + VIN_STEP)]

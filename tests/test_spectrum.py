@@ -69,3 +69,9 @@ def test_band_beyond_the_record_fails():
 def test_constant_record_has_no_tone():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sndr([64.0] * POINTS, CYCLES, BAND_BINS)
+
+
+def test_full_scale_tone_reads_zero_dbfs():
+    levels = spectrum.dbfs(64 * tone(), 64)
+    assert levels[CYCLES] == pytest.approx(0.0, abs=0.01)
+    assert levels[CYCLES + 7] < -200
