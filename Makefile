@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl tran psr gain memory unit test signoff crossings tran-mismatch gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl logic tran psr gain memory unit test signoff crossings tran-mismatch gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -19,6 +19,10 @@ rtl: $(LOGIC)
 $(LOGIC): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/conversion_control_cosim.sv rtl/conversion_control.sv
+
+# LOGIC BENCHES
+logic:
+	signoff sim $(CONFIG) logic reset --out build/logic_sim
 
 # BENCHES AT ONE CORNER
 tran: rtl

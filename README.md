@@ -49,8 +49,8 @@ The drawn quantizer signs off on its own: `signoff run signoff/quantizer.toml` e
 The figure above is made from build/gds/quantizer.gds by `make layout-png` (layout/plot.py). The P array is on the left and the N array on the right, each with its ring of dummy units, the StrongARM latch and its output row sit on the axis between them, the bottom-plate drivers and the half-step divider are at the array edges, and the SAR logic fills the bottom rows.
 
 Open items, each with its reason in `signoff/pending`:
-- The real-number model is not built, so SNDR, the model's agreement, the event reduction and the logic's model bench have no figure yet.
-- The logic's Icarus reset test and its OpenROAD flow (slack and violations) are not built yet, and neither are the model's and the logic's planted faults.
+- The real-number model's own benches are not in the sign-off configuration yet, so SNDR, the model's agreement and the event reduction have no figure yet.
+- The logic's OpenROAD flow (slack and violations) is not built yet, and neither is the model's planted fault.
 - The StrongARM latch has 4.6 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.98 mV.
 - G_S spreads from 0.244 to 0.254 over the corners against 0.25 within 1 %; the trim search takes it up.
 - At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range.
@@ -63,6 +63,7 @@ make tran CORNER=ss     # search-and-ramp bench of the whole modulator at one co
 make gds                # draws build/gds/quantizer.gds
 make lvs                # draws and extracts the quantizer (build/extracted/quantizer.spice)
 make test               # unit tests, then both sign-off configurations
+make logic              # the logic's bench in the model and its reset test, in Icarus
 ```
 
 `make psr`, `make gain` and `make memory` run the other modulator benches at one corner in the same way. `make crossings` runs each block's shortest bench at the crossings of doc/crossings.md, `make tran-mismatch` runs tran at tt with three mismatch draws, and `make layout-png` redraws the layout picture; none of these is part of CI. The logic is compiled from source by `make rtl`, which the targets above run first. `.ci/run` installs pytest and runs `make test`.
@@ -85,6 +86,30 @@ tran was run once at tt with three fixed mismatch draws of every device (`make t
 | 3 | 9 | 0.037 LSB | -2.00 LSB | 3 | 144 uW |
 
 Every draw locks within 9 clocks and tracks the ramp within 0.04 LSB. The static offset moves with the pre-amplifier's and latch's offset (1.98 mV sigma at VRES, about 1 LSB at the input), which ramp_error removes and the lock judgement shares across the three DC inputs. Each run took about 1900 to 2000 CPU s.
+
+## Verification of the logic
+
+Two Icarus benches of the sign-off configuration check conversion_control. Each runs once, because no SPICE corner bears on them.
+
+The logic bench (benches/logic.py, tests/logic/logic_bench.sv) runs the unchanged RTL inside the real-number model with nominal parameters (tests/cases/logic_parameters.txt). Its stimulus (tests/cases/logic_stimulus.txt) holds DC levels with idle stretches, steps of every size up and down, ramps of 1 to 6.5 LSB per clock, inputs beyond both ends of the range, resets in normal operation and during the search, short reset pulses between two edges, and 160 random DC levels and ramps of up to 8 LSB per clock from a fixed seed. At every rising edge an independent reference of the loop takes Q and RDY from the model's quantizer, predicts EVT before the edge and D, CNG, UD, DELTA and SEARCH after it, and counts every difference. The reference releases the reset through two synchroniser stages, which is what a lock within 9 clocks implies, forces an update at the 16th edge after the last one, and expects UD low when no step is applied. A coverage item that the stimulus never reaches counts as a failure.
+
+The reset test (benches/reset.py, tests/logic/reset_test.sv) runs the RTL alone. It starts with every input unknown and the clock running, asserts RST_N, and from then on counts the output bits that are X or Z, 1 ns after both edges of every clock, through reset with unknown and then known inputs, release, 60 clocks of seeded quantizer codes, 40 idle clocks and the searches. It then gives reset pulses of 1, 2, 3 and 5 ns between two edges and checks that each one sets D to 64 at once and restarts the search from 64, with Q at 8 or 7 for each bit so that every decision sits at the boundary.
+
+| Figure | Limit | Value |
+|---|---|---|
+| logic.failures | 0 | 0 |
+| Clocks and checks of the logic bench | | 3797 clocks, 22812 checks |
+| Searches completed | | 4 |
+| Applied steps of +1 to +5 | | 124, 218, 196, 146, 448 |
+| Applied steps of -1 to -5 | | 156, 211, 180, 173, 452 |
+| Clocks with the code held at 0 and at 127 by an input beyond the end | | 239 and 249 |
+| Steps shortened at an end of the range | | 24 |
+| Refreshes | | 47 |
+| Resets in normal operation, and between two edges | | 3 and 2 |
+| reset.unknown_outputs | 0 | 0 of 5726 checked bits |
+| reset.restart_errors (project row logic_restart) | 0 | 0 in 4 restarts |
+
+These figures come from `signoff sim signoff/abeam_delta.toml logic reset --out build/logic_sim` (`make logic`). The logic bench took about 4 CPU seconds and the reset test 0.3. We found no disagreement between the RTL and the loop as the architecture describes it. The model's quantizer always has RDY high by the next edge, so the logic bench never sees a step held back by RDY, and the RTL's own bench in tests/rtl checks that case. The planted fault tests/faults/step_clip_four.patch clips the step at 4 instead of 5. Applied to a copy of the tree, it gave logic.failures = 2222. The faults check of `signoff run` was not run for it.
 
 ## CPU time
 
@@ -113,6 +138,7 @@ CPU seconds of each bench at ss_cold in the sign-off run above, one ngspice thre
 | rtl/ | conversion_control.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python drivers of the modulator benches |
 | abeam/ | bench fixture, trim search and the measurements, with tests in tests/ |
+| tests/ | unit tests, the RTL's own bench (rtl/), the logic bench and reset test (logic/), planted faults (faults/) and hand-made test inputs (cases/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | configurations of the crossings and of the mismatch run, outside CI |
 | doc/ | design review table, design failures, crossings and the layout picture |

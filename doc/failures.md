@@ -115,3 +115,7 @@ Each entry is a failure met while the circuit was built and closed over its corn
 **With rppd and cap_cmim the pulse timer's RC moved by 50 % from ff to ss, so PHI2 rose at 7.57 ns at ss.** No detector trip point made up for it. Fix: an NMOS gate as the timer capacitor, whose oxide corner opposes the resistor's; PHI2 now rises at 6.58 ns at ss.
 
 **A FLIP toggle clocked from a slow edge and its inverse could race and cancel itself.** Fix: the master is clocked by PHI2 and the slave by PHI1, which never overlap.
+
+## Logic benches
+
+**$isunknown flagged known inputs.** The first run of the logic bench counted 103 failures. At some rising edges it reported Q or RDY unknown while both were known (Q = 8, RDY = 1), so its reference took no step and D, CNG and DELTA then differed from the RTL. A small module reproduced it, since Icarus 13 can return 1 from $isunknown of a concatenation even when every bit is known. Fix: the bench tests for unknown bits with a reduction XOR compared to 1'bx by ===, and the run reads 0 failures.
