@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl tran psr gain memory unit test signoff crossings tran-mismatch gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl tran psr gain memory flow unit test signoff crossings tran-mismatch gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -32,6 +32,10 @@ gain: rtl
 
 memory:
 	signoff sim $(CONFIG) memory --corner $(CORNER)
+
+# LOGIC FLOW
+flow:
+	$(PYTHON) benches/flow.py
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings, outside CI. One corner per call, because

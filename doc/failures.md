@@ -115,3 +115,9 @@ Each entry is a failure met while the circuit was built and closed over its corn
 **With rppd and cap_cmim the pulse timer's RC moved by 50 % from ff to ss, so PHI2 rose at 7.57 ns at ss.** No detector trip point made up for it. Fix: an NMOS gate as the timer capacitor, whose oxide corner opposes the resistor's; PHI2 now rises at 6.58 ns at ss.
 
 **A FLIP toggle clocked from a slow edge and its inverse could race and cancel itself.** Fix: the master is clocked by PHI2 and the slave by PHI1, which never overlap.
+
+## Logic flow
+
+**Detailed routing of conversion_control took 6.5 CPU minutes for one violation.** The pin placer put clk on Metal3 at the right edge, 0.22 um from a via stack where a Metal1 rail meets the vertical power ring, and the Metal3 spacing violation between clk and VDD stayed for about 20 iterations. Fix: `PLACE_PINS_ARGS` keeps the pins off the left and right edges, and routing ends clean after four iterations in about 70 seconds.
+
+**OpenROAD crashed with signal 11 counting max fanout violations.** `sta::max_fanout_violation_count` fails in CheckFanouts::check unless a limit was asked for first in the session, with or without the SDC read. Fix: checks.tcl reads each limit (`sta::max_fanout_check_limit` and its siblings) before the counts.
