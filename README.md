@@ -50,7 +50,7 @@ The figure above is made from build/gds/quantizer.gds by `make layout-png` (layo
 
 Open items, each with its reason in `signoff/pending`:
 - The real-number model is not built, so SNDR, the model's agreement, the event reduction and the logic's model bench have no figure yet.
-- The logic's Icarus reset test and its OpenROAD flow (slack and violations) are not built yet, and neither are the model's and the logic's planted faults.
+- The logic's Icarus reset test is not built yet, and neither are the model's and the logic's planted faults.
 - The StrongARM latch has 4.6 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.98 mV.
 - G_S spreads from 0.244 to 0.254 over the corners against 0.25 within 1 %; the trim search takes it up.
 - At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range.
@@ -61,6 +61,7 @@ Open items, each with its reason in `signoff/pending`:
 ```
 make tran CORNER=ss     # search-and-ramp bench of the whole modulator at one corner
 make gds                # draws build/gds/quantizer.gds
+make flow               # conversion_control through the stock OpenROAD flow, slack and violations
 make lvs                # draws and extracts the quantizer (build/extracted/quantizer.spice)
 make test               # unit tests, then both sign-off configurations
 ```
@@ -72,6 +73,24 @@ The sign-off command `signoff` is a tool that this project needs; it is installe
 ## Design constant
 
 The sampling instant of every bench, and of the model to come, is the end of sampling less tau_d = 3.5 ns, the pre-amplifier's group delay at tt and trim code 2 with the quantizer's schematic as load (preamp bench at tt, 3.49 ns). With the extracted quantizer as load the gain bench reads 3.66 ns at tt and 3.20 to 4.10 ns over the corners, so tau_d stays within 0.2 ns of tt.
+
+## Logic flow
+
+conversion_control goes alone through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with the settings in flow/conversion_control/. It is synthesised with the slang frontend, placed at 40 % core utilisation, given a clock tree, routed and filled. The flow repairs timing at the slow and fast corners together, after the clock tree, with the SDC read again on the propagated clock. benches/flow.py runs the flow and then opens the final database once for each corner, with only that corner's Liberty loaded. It extracts the routed wiring with the flow's OpenRCX rules, applies a 5 % derate early and late, and reads setup and hold slack (recovery and removal included) and the violations.
+
+The figures below come from `signoff sim signoff/abeam_delta.toml flow --out build/flow_sim` on commit f7c4fa9, 2026-12-21, with two cores.
+
+| Figure | Limit | sg13g2_stdcell slow_1p08V_125C | sg13g2_stdcell fast_1p32V_m40C |
+|---|---|---|---|
+| Setup slack | 0 ns | 0.573 ns | 1.108 ns |
+| Hold slack | 0 ns | 0.291 ns | 0.123 ns |
+| Max slew, capacitance and fanout violations | 0 | 0 | 0 |
+| Detailed-route DRC violations | 0 | 0 | |
+| Antenna violations | 0 | 0 | |
+
+The worst slack is 0.123 ns, hold from the synchroniser's first flip-flop to its second at the fast corner. Setup is tightest at the DAC outputs, which must be valid 1.5 ns after the clk pin's edge: search arrives at 0.93 ns at the slow corner, 0.28 ns of it in the clock tree. The block has 270 standard cells of 3,560 um2 in a core of 7,929 um2, inside a die of 126.6 um square that the platform's power ring widens. The run took 217 CPU s (178 s of wall time), against a budget of 10 CPU minutes.
+
+The platform's KLayout DRC deck (`make drc` in ORFS) is not part of the bench. Run once outside it on the layout of the run above, it listed 15 items, all of them global density and coverage rules, which a block without metal fill cannot meet. The flow's LVS is not run.
 
 ## Mismatch of the whole modulator
 
@@ -111,7 +130,8 @@ CPU seconds of each bench at ss_cold in the sign-off run above, one ngspice thre
 | cells/ | one hand-written SPICE subcircuit per block, and the top level abeam_delta.sp |
 | layout/ | the quantizer's klayout.db script and its plot script |
 | rtl/ | conversion_control.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the Python drivers of the modulator benches |
+| flow/ | the OpenROAD flow settings, constraints and final checks of conversion_control |
+| benches/ | ngspice decks and the Python drivers of the modulator benches and of the logic flow |
 | abeam/ | bench fixture, trim search and the measurements, with tests in tests/ |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | crossings/ | configurations of the crossings and of the mismatch run, outside CI |
