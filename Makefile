@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl logic tran psr gain memory agree unit test signoff crossings tran-mismatch model-mismatch gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl logic tran psr gain memory agree flow unit test signoff crossings tran-mismatch model-mismatch gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -48,6 +48,10 @@ model-sndr: rtl gds
 	signoff sim $(CONFIG) model --corner ss --out build/model_sndr
 	@grep -h "^sndr_db" $(MODEL_RUN)/command.log
 	@echo "spectrum: $(MODEL_RUN)/spectrum.csv"
+
+# LOGIC FLOW
+flow:
+	$(PYTHON) benches/flow.py
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings, outside CI. One corner per call, because

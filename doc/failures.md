@@ -119,3 +119,9 @@ Each entry is a failure met while the circuit was built and closed over its corn
 ## Logic benches
 
 **$isunknown flagged known inputs.** The first run of the logic bench counted 103 failures. At some rising edges it reported Q or RDY unknown while both were known (Q = 8, RDY = 1), so its reference took no step and D, CNG and DELTA then differed from the RTL. A small module reproduced it, since Icarus 13 can return 1 from $isunknown of a concatenation even when every bit is known. Fix: the bench tests for unknown bits with a reduction XOR compared to 1'bx by ===, and the run reads 0 failures.
+
+## Logic flow
+
+**Detailed routing of conversion_control took 6.5 CPU minutes for one violation.** The pin placer put clk on Metal3 at the right edge, 0.22 um from a via stack where a Metal1 rail meets the vertical power ring, and the Metal3 spacing violation between clk and VDD stayed for about 20 iterations. Fix: `PLACE_PINS_ARGS` keeps the pins off the left and right edges, and routing ends clean after four iterations in about 70 seconds.
+
+**OpenROAD crashed with signal 11 counting max fanout violations.** `sta::max_fanout_violation_count` fails in CheckFanouts::check unless a limit was asked for first in the session, with or without the SDC read. Fix: checks.tcl reads each limit (`sta::max_fanout_check_limit` and its siblings) before the counts.
