@@ -42,6 +42,7 @@ def logic_levels(points):
 
 
 def transistors(folder, settings, code, vin, reset, last):
+    """Codes and SEARCH after every edge from edge 0 to last, indexed by the edge."""
     stop = tran.edge(last) + tran.SAMPLE_AFTER_EDGE + 1e-9
     clock = modulator.clock_edges(last + 1, tran.FIRST_EDGE)
     bits = [f"v({name})" for name in modulator.OUTPUTS[:7]]
@@ -52,7 +53,7 @@ def transistors(folder, settings, code, vin, reset, last):
     ngspice.run("tran", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     data = tran.ngspice_table(folder / "tran.txt")
     vddd = float(settings["SIGNOFF_VDDD"])
-    at = [tran.edge(index) + tran.SAMPLE_AFTER_EDGE for index in range(1, last + 1)]
+    at = [tran.edge(index) + tran.SAMPLE_AFTER_EDGE for index in range(last + 1)]
     levels = [measure.sample(data["time"], data[name], at) for name in modulator.OUTPUTS[:7]]
     codes = [measure.decode(list(bits), vddd) for bits in zip(*levels)]
     searching = measure.sample(data["time"], data["search"], at)
@@ -97,27 +98,29 @@ def main():
     last = ramp[-1] + 1
     codes, searching, data = transistors(folder, settings, notes["trim_code"], vin, reset, last)
 
-    model.write_stimulus(folder / "ramp.stimulus", tran.FIRST_EDGE, last, logic_levels(reset), vin=vin)
-    records = model.run(folder, "ramp", folder / "parameters.txt", folder / "ramp.stimulus", last)
+    # The model's first edge is the transistors' edge 0, so both lists are indexed by the edge.
+    model.write_stimulus(folder / "ramp.stimulus", tran.FIRST_EDGE, last + 1, logic_levels(reset), vin=vin)
+    records = model.run(folder, "ramp", folder / "parameters.txt", folder / "ramp.stimulus", last + 1)
     model_codes = [record["code"] for record in records]
 
     # COUNTED CLOCKS
-    # As ramp_error counts them on the transistors: after lock and after SEARCH falls.
-    segment_codes = [codes[index - 1] for index in segment]
+    # As ramp_error counts them on the transistors: after lock and after SEARCH falls. The code
+    # after edge k + 1 is compared.
+    segment_codes = [codes[index] for index in segment]
     offset = measure.shared_offset([(segment_codes, START)])
     lock = measure.segment_lock(segment_codes, START, offset)
-    tracking = measure.first_low([searching[index - 1] for index in segment], float(settings["SIGNOFF_VDDD"]))
+    tracking = measure.first_low([searching[index] for index in segment], float(settings["SIGNOFF_VDDD"]))
     first = segment[max((lock or 1) - 1, tracking - 1)]
     counted = list(range(first, ramp[-1]))
-    differences = [model_codes[index] - codes[index] for index in counted]
-    search = [abs(model_codes[index - 1] - codes[index - 1]) for index in segment[:tracking + 1]]
+    differences = [model_codes[index + 1] - codes[index + 1] for index in counted]
+    search = [abs(model_codes[index] - codes[index]) for index in segment[:tracking + 1]]
     ngspice.note("transistor codes: " + " ".join(map(str, codes)))
     ngspice.note("model codes:      " + " ".join(map(str, model_codes)))
     ngspice.note("counted edges " + f"{counted[0] + 1} to {counted[-1] + 1}, differences " + " ".join(f"{value:+d}" for value in differences))
 
     inputs = measure.sample(data["time"], data["vin"], [tran.edge(index) + design.CLOCK_HIGH - design.TAU_D for index in counted])
-    _, transistor_offset = measure.ramp_error(measure.code_errors([codes[index] for index in counted], inputs))
-    _, model_offset = measure.ramp_error(measure.code_errors([model_codes[index] for index in counted], inputs))
+    _, transistor_offset = measure.ramp_error(measure.code_errors([codes[index + 1] for index in counted], inputs))
+    _, model_offset = measure.ramp_error(measure.code_errors([model_codes[index + 1] for index in counted], inputs))
 
     idle_rate, idle_levels = idle_sweep(folder, noisy, noise=True)
     quiet_rate, quiet_levels = idle_sweep(folder, values, noise=False)
