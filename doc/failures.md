@@ -125,3 +125,11 @@ Each entry is a failure met while the circuit was built and closed over its corn
 **Detailed routing of conversion_control took 6.5 CPU minutes for one violation.** The pin placer put clk on Metal3 at the right edge, 0.22 um from a via stack where a Metal1 rail meets the vertical power ring, and the Metal3 spacing violation between clk and VDD stayed for about 20 iterations. Fix: `PLACE_PINS_ARGS` keeps the pins off the left and right edges, and routing ends clean after four iterations in about 70 seconds.
 
 **OpenROAD crashed with signal 11 counting max fanout violations.** `sta::max_fanout_violation_count` fails in CheckFanouts::check unless a limit was asked for first in the session, with or without the SDC read. Fix: checks.tcl reads each limit (`sta::max_fanout_check_limit` and its siblings) before the counts.
+
+## Real-number model
+
+**The model was one clock late against the transistors.** The agree bench read the transistors' code after edge k and the model's record k, but the modulator benches put their first clock edge at edge 0, so record k was edge k - 1. The first comparison at tt read 4 LSB on the ramp and 32 in the search. Fix: both lists are indexed by the edge, and the same run then reads 0 on every clock.
+
+**Icarus refused arrays as subroutine ports and inout function arguments.** The first model passed the PWL tables to one interpolation function and drew its noise from a function with an inout seed. Fix: one function per table, and the normal draw is a task.
+
+**The quantizer's thresholds are not an even grid.** The extracted quantizer alone puts the thresholds to codes 1, 8, 9 and 15 at -7.25, -0.5, +0.75 and +6.75 LSB_q at tt, so code 8 is 1.25 LSB wide. A model with alpha and one offset would miss this by up to 0.25 LSB. Fix: the model takes the four measured thresholds and spaces the others evenly on each side of code 8.
