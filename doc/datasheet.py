@@ -95,19 +95,25 @@ def limit(row):
         return f"{number(row['min'])} to {number(row['max'])}{unit}"
     if "min" in row:
         return f"at least {number(row['min'])}{unit}"
+    if row["max"] == 0:
+        return "0"
     return f"at most {number(row['max'])}{unit}"
 
 
 def corner_of(where):
-    """The corner of a run name such as ss_cold, ss_cold_ramp_10n or tt_sample_3."""
-    matches = [corner for corner in CORNERS if where == corner or where.startswith(corner + "_")]
-    if not matches:
-        raise DatasheetError(f"{where} names no corner")
-    return max(matches, key=len)
+    """The corner of a value's place, such as 'ss_cold ramp=10n', 'tt sample 3' or 'tt, sigma of 30 samples'."""
+    corner = re.split(r"[ ,]", where, maxsplit=1)[0]
+    if corner not in CORNERS:
+        raise DatasheetError(f"'{where}' names no corner")
+    return corner
 
 
 def cell(values, corner):
-    found = [value for where, items in values.items() if corner_of(where) == corner for value in items]
+    places = {where: items for where, items in values.items() if corner_of(where) == corner}
+    conditions = [where for where in places if "=" in where]
+    if conditions:
+        return ", ".join(f"{number(places[where][0])} ({where.split(' ', 1)[1]})" for where in sorted(conditions))
+    found = [value for items in places.values() for value in items]
     if not found:
         return "-"
     if len(found) == 1:
