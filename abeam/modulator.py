@@ -12,9 +12,16 @@ XTRTOL = 3
 MAX_STEP = 2e-9
 
 
-def transient(stop, step=0.2e-9, max_step=MAX_STEP):
-    """The .tran line, started from zero without an operating point."""
-    return f".tran {step:.3g} {stop:.6g} 0 {max_step:.3g} uic\n"
+# ngspice holds each charge below chgtol to reltol times chgtol per step, so the edges of the
+# logic, the latch and the switch gates ran at 10 ps steps. At 5e-14 the tran bench takes a third
+# fewer Newton iterations with the same codes and VRES within 52 uV; at 1e-13 VRES moved by 109 uV.
+CHARGE_TOLERANCE = 5e-14
+
+
+def transient(stop, step=0.2e-9, max_step=MAX_STEP, charge_tolerance=None):
+    """The .tran line, started from zero without an operating point, after chgtol if one is given."""
+    options = f".options chgtol={charge_tolerance:.3g}\n" if charge_tolerance else ""
+    return options + f".tran {step:.3g} {stop:.6g} 0 {max_step:.3g} uic\n"
 
 
 def run(saves):

@@ -74,7 +74,7 @@ def main():
                "vdda_source#branch", "vddd_source#branch", "vcm_source#branch", "vrefp_source#branch", "vrefn_source#branch"]
     body = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
                                                           modulator.source_text(reset), code)
-            + modulator.transient(stop) + modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"] + powered)
+            + modulator.transient(stop, charge_tolerance=modulator.CHARGE_TOLERANCE) + modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"] + powered)
             + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng) v(search)\n"
             + "let analog = -v(vdda)*i(vdda_source) - v(vcm_source)*i(vcm_source) - v(vrefp_source)*i(vrefp_source) - v(vrefn_source)*i(vrefn_source)\n"
             + "let digital = -v(vddd)*i(vddd_source)\n"

@@ -120,7 +120,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R4
      - tran took 18 to 29 CPU minutes per corner and the whole CI 174 CPU minutes.
      - high
-     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. tran still takes 1944 CPU s at ss_cold against 900 s and the CI 39.8 minutes and 207 CPU minutes, with the extracted quantizer; listed in signoff/pending.
+     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. tran took 1944 CPU s at ss_cold against 900 s and the CI 39.8 minutes and 207 CPU minutes, with the extracted quantizer. chgtol = 5e-14 in the tran bench then cut the time points at tt from 72,930 to 42,316 and the CPU time from 2051 to 1338 s with the same codes; the other corners and the CI were not run again. Listed in signoff/pending.
      - tran and psr print cpu_seconds and cpu_per_clock; the CI's wall time and CPU minutes in the README
    * - R5
      - The model formed VRES without the hold node's static offset, but the agreement row compares raw codes.

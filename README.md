@@ -102,7 +102,9 @@ CPU seconds of each bench at ss_cold in the sign-off run above, one ngspice thre
 | offset (30 samples, at tt) | about 1360 s in all | |
 | carry (10 samples, at tt) | about 409 s in all | |
 
-`.ci/run` took 39.8 minutes of wall time and 207 CPU minutes on 8 cores (budgets 30 minutes and 200 CPU minutes), while one other simulation shared the machine. tran at the four corners is the critical path. The benches were shortened (17-clock DC segments, 6 clocks above full scale, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved), which took 0.81 of the time at ss_cold on the schematic quantizer. The extracted quantizer and the StrongARM latch then added about a third: its 827 extracted capacitors, SAR logic sized for drawn wires and sharper decisions. Three further attempts failed: xtrtol = 5 (0.69 of the time) stopped the modulator with a timestep too small at ff and in a close decision at tt, Gear integration took twice the time, and vntol = 1e-5 changed close decisions at ss_cold. A clock without an update takes about 275 time points, 180 of them in the 8 ns of the conversion, each about four Newton iterations over the PSP devices.
+`.ci/run` took 39.8 minutes of wall time and 207 CPU minutes on 8 cores (budgets 30 minutes and 200 CPU minutes), while one other simulation shared the machine. tran at the four corners is the critical path. The benches were shortened (17-clock DC segments, 6 clocks above full scale, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved), which took 0.81 of the time at ss_cold on the schematic quantizer. The StrongARM latch, SAR logic sized for drawn wires and sharper decisions then added about a third. Three further attempts failed: xtrtol = 5 (0.69 of the time) stopped the modulator with a timestep too small at ff and in a close decision at tt, Gear integration took twice the time, and vntol = 1e-5 changed close decisions at ss_cold. At the default chgtol a clock at tt took about 650 time points, 420 of them in the 8 ns of the conversion, each about five Newton iterations over the PSP devices when rejected steps are counted, and the PSP model's evaluation is two thirds of the CPU time.
+
+The tran bench now sets chgtol = 5e-14, which lets the small charges of the logic, the latch and the switch gates take longer steps (doc/failures.md, simulation set-up). We ran the tran bench at tt before and after the change side by side on one machine: the 111 codes, CNG and SEARCH were the same, lock_clocks 9 and static_offset_lsb -0.333 in both, ramp_error_lsb 0.037 before and 0.042 after from VIN's samples, the time points 72,930 and 42,316, and the CPU time 2051 s and 1338 s (18.5 and 12.1 s per clock). On an 18-clock deck the change took a third fewer Newton iterations at tt, ss_cold and ff with the same codes and VRES within 52 uV of the reference. The extracted quantizer is not what costs the time: its schematic took as many iterations, and its 820 parasitic capacitors changed them by 1 %. The tran bench was not run at ss, ss_cold or ff after the change, psr and the trim search keep the default chgtol, and the CI has not been timed again.
 
 ## Files
 

@@ -40,6 +40,24 @@ Each entry is a failure met while the circuit was built and closed over its corn
 
 **vntol = 1e-5 changed close decisions at ss_cold.** The 63/64 alternation of the 0.6 V segment became a steady 63, so the DC decisions depend on the Newton tolerance. Not adopted.
 
+The entries below come from an 18-clock deck of the whole modulator (power-up, the search from reset at 0.6 V, then a ramp of 4 LSB per clock), run in plain ngspice at tt with trim code 1 unless named. Its reference took 69,976 Newton iterations over 13,684 time points and 5,646 rejected ones. Iterations are quoted because the CPU seconds of one run varied by 20 % with the load of the machine.
+
+**The extracted quantizer did not make the modulator slower.** The schematic quantizer took 73,359 iterations and 14,344 time points, and the extracted netlist without its 820 parasitic capacitors took 70,988, against 69,976 with them. The codes were the same in all three. Not a fix. The time goes to the PSP model, whose evaluation is two thirds of the CPU time, over about 650 time points a clock.
+
+**`option klu` doubled the Newton iterations.** KLU took 10.9 iterations per time point against 5.1 with Sparse, 172,130 in all, and 2.2 times the CPU time, with the same codes. Not adopted.
+
+**Plain capacitors in place of cap_cmim only shrank the matrix.** Without the kit's 55 mOhm series resistor the circuit has 1,247 equations instead of 2,006, and the run took the same time points and about 8 % less CPU time. It would change the kit's model, so it was a measurement only.
+
+**xmu = 0.45 left the time points as they were.** Damping the trapezoidal rule gave 13,648 time points and 5,526 rejections, so ringing does not set the step, and it moved VRES by up to 27 uV. Not adopted.
+
+**abstol = 1e-10 saved 2 % of the iterations.** Not adopted.
+
+**xtrtol = 4 saved 8 % of the iterations.** VRES moved by at most 10 uV, but the charge tolerance below saves more for the same change of VRES. Not adopted.
+
+**chgtol of 7e-14 and above moved VRES too far.** At 7e-14 and 1e-13 the deck took 39 % and 45 % fewer iterations with the same codes, but VRES at the sampling instants moved by up to 84 and 109 uV. With xtrtol 2, chgtol 1e-13 took 39 % fewer and moved VRES by 81 uV. A tighter chgtol of 3e-15 moved VRES the other way by up to 20 uV, which is the error of the reference itself. Not adopted.
+
+**The tran bench spent its time on 10 ps steps through every edge.** A clock took about 650 time points, 420 of them in the 8 ns of the conversion and 250 about the rising clock edge, with about five Newton iterations each when rejected steps are counted. ngspice holds the truncation error of a charge below chgtol to reltol times chgtol, 1e-18 C at reltol 1e-4, and most charges of the logic, the latch and the switch gates are that small. Fix: chgtol = 5e-14 in the tran bench. On the short deck it took 34 % fewer iterations at tt, 38 % at ss_cold and 33 % at ff, with the same codes and VRES within 52, 36 and 49 uV of the reference. In the tran bench at tt the 111 codes, CNG and SEARCH stayed the same, the time points fell from 72,930 to 42,316 and the CPU time from 2051 to 1338 s, with both runs side by side on one machine. ramp_error moved from 0.037 to 0.042 LSB with the same codes, since VIN's samples moved by 0.005 LSB. The rdy bench at the same truncation floor (chgtol 2.1e-14 at its trtol of 7) had no code errors at tt and ss_cold. The trim search and psr keep the default chgtol, since they were not run with it.
+
 ## Pre-amplifier and bias
 
 **The bias current followed VDDA by 6 % per 100 mV.** DIBL of the degenerated core NMOS caused it. Fix: an NMOS cascode on that device, biased from a long narrow diode, which gives 0.7 % per 100 mV.
