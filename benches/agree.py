@@ -48,7 +48,8 @@ def transistors(folder, settings, code, vin, reset, last):
     bits = [f"v({name})" for name in modulator.OUTPUTS[:7]]
     body = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
                                                           modulator.source_text(reset), code)
-            + modulator.transient(stop) + modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"])
+            + modulator.transient(stop, charge_tolerance=modulator.CHARGE_TOLERANCE)
+            + modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"])
             + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng) v(search)\n.endc\n")
     ngspice.run("tran", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     data = tran.ngspice_table(folder / "tran.txt")
