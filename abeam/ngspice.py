@@ -59,9 +59,11 @@ def run(name, body, folder, header, netlist, minutes=90):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name} ran past {minutes} minutes") from None
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice stopped {name} with exit code {done.returncode}; see {log}")
     output = done.stdout + "\n" + done.stderr
+    if done.returncode != 0:
+        match = FAILED.search(output)
+        cause = ": " + output[match.start():].split("\n", 1)[0].strip() if match else ""
+        raise SimulationError(f"ngspice stopped {name} with exit code {done.returncode}{cause}; see {log}")
     if match := FAILED.search(output):
         line = output[match.start():].split("\n", 1)[0]
         raise SimulationError(f"{name}: {line.strip()}; see {log}")

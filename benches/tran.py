@@ -72,20 +72,22 @@ def main():
     bits = [f"v({name})" for name in modulator.OUTPUTS[:7]]
     powered = ["v(vdda)", "v(vddd)", "v(vcm_source)", "v(vrefp_source)", "v(vrefn_source)",
                "vdda_source#branch", "vddd_source#branch", "vcm_source#branch", "vrefp_source#branch", "vrefn_source#branch"]
-    body = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
-                                                          modulator.source_text(reset), code)
-            + modulator.transient(stop, charge_tolerance=modulator.CHARGE_TOLERANCE) + modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"] + powered)
+    deck = (ngspice.top_level(folder) + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock),
+                                                          modulator.source_text(reset), code))
+    control = (modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"] + powered)
             + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng) v(search)\n"
             + "let analog = -v(vdda)*i(vdda_source) - v(vcm_source)*i(vcm_source) - v(vrefp_source)*i(vrefp_source) - v(vrefn_source)*i(vrefn_source)\n"
             + "let digital = -v(vddd)*i(vddd_source)\n"
             + f"meas tran analog_power avg analog from={FIRST_EDGE:.6g} to={stop:.6g}\n"
             + f"meas tran digital_power avg digital from={FIRST_EDGE:.6g} to={stop:.6g}\n.endc\n")
-    text = ngspice.run("tran", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    text, repeats = modulator.run_transient(
+        "tran", lambda tolerance: deck + modulator.transient(stop, charge_tolerance=tolerance) + control, folder, settings)
     power = ngspice.measured(text, ["analog_power", "digital_power"])
     figures = evaluate(folder / "tran.txt", segments, above, ramp_edges, float(settings["SIGNOFF_VDDD"]))
     figures["analog_power_uw"] = power["analog_power"] * 1e6
     figures["digital_power_uw"] = power["digital_power"] * 1e6
     figures["trim_code"] = code
+    figures["chgtol_repeats"] = repeats
     figures["cpu_seconds"] = ngspice.cpu_seconds()
     figures["cpu_per_clock"] = measure.per_clock(figures["cpu_seconds"], last + 1)
     ngspice.report(figures)
