@@ -1,7 +1,5 @@
 """Bench fixture of the whole modulator, and the trim search that every modulator bench runs first."""
 
-import pathlib
-
 from . import design, measure, ngspice
 
 # ngspice cuts trtol to 1 once XSPICE devices are present. xtrtol = 3 takes fewer time points;
@@ -14,32 +12,9 @@ XTRTOL = 3
 MAX_STEP = 2e-9
 
 
-# ngspice holds each charge below chgtol to reltol times chgtol per step, so the edges of the
-# logic, the latch and the switch gates ran at 10 ps steps. At 5e-14 the tran bench takes a third
-# fewer Newton iterations with the same codes and VRES within 52 uV; at 1e-13 VRES moved by 109 uV.
-CHARGE_TOLERANCE = 5e-14
-
-
-def transient(stop, step=0.2e-9, max_step=MAX_STEP, charge_tolerance=None):
-    """The .tran line, started from zero without an operating point, after chgtol if one is given."""
-    options = f".options chgtol={charge_tolerance:.3g}\n" if charge_tolerance else ""
-    return options + f".tran {step:.3g} {stop:.6g} 0 {max_step:.3g} uic\n"
-
-
-def run_transient(name, body, folder, settings):
-    """Runs a modulator deck whose text body(chgtol) gives, at CHARGE_TOLERANCE first.
-
-    chgtol 5e-14 stopped ngspice with a timestep too small at ss and at ss_cold, so a run that
-    stops so is repeated at the default chgtol. Returns the log and the number of repeats.
-    """
-    try:
-        return ngspice.run(name, body(CHARGE_TOLERANCE), folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]), 0
-    except ngspice.SimulationError as error:
-        log = pathlib.Path(folder) / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        ngspice.note(f"{name} stopped at chgtol {CHARGE_TOLERANCE:g} ({error}); repeated at the default chgtol")
-    return ngspice.run(name, body(None), folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]), 1
+def transient(stop, step=0.2e-9, max_step=MAX_STEP):
+    """The .tran line, started from zero without an operating point."""
+    return f".tran {step:.3g} {stop:.6g} 0 {max_step:.3g} uic\n"
 
 
 def run(saves):

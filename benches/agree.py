@@ -50,15 +50,14 @@ def transistors(folder, settings, code, vin, reset, last):
                                                           modulator.source_text(reset), code))
     control = (modulator.run(bits + ["v(vin)", "v(cng)", "v(search)"])
                + "set wr_singlescale\nwrdata tran.txt " + " ".join(bits) + " v(vin) v(cng) v(search)\n.endc\n")
-    _, repeats = modulator.run_transient(
-        "tran", lambda tolerance: deck + modulator.transient(stop, charge_tolerance=tolerance) + control, folder, settings)
+    ngspice.run("tran", deck + modulator.transient(stop) + control, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     data = tran.ngspice_table(folder / "tran.txt")
     vddd = float(settings["SIGNOFF_VDDD"])
     at = [tran.edge(index) + tran.SAMPLE_AFTER_EDGE for index in range(last + 1)]
     levels = [measure.sample(data["time"], data[name], at) for name in modulator.OUTPUTS[:7]]
     codes = [measure.decode(list(bits), vddd) for bits in zip(*levels)]
     searching = measure.sample(data["time"], data["search"], at)
-    return codes, searching, data, repeats
+    return codes, searching, data
 
 
 def idle_sweep(folder, values, noise):
@@ -97,7 +96,7 @@ def main():
 
     vin, reset, segment, ramp = schedule()
     last = ramp[-1] + 1
-    codes, searching, data, repeats = transistors(folder, settings, notes["trim_code"], vin, reset, last)
+    codes, searching, data = transistors(folder, settings, notes["trim_code"], vin, reset, last)
 
     # The model's first edge is the transistors' edge 0, so both lists are indexed by the edge.
     model.write_stimulus(folder / "ramp.stimulus", tran.FIRST_EDGE, last + 1, logic_levels(reset), vin=vin)
@@ -132,7 +131,7 @@ def main():
         "search_diff_lsb": max(search),
         "transistor_ramp_offset_lsb": transistor_offset, "model_ramp_offset_lsb": model_offset,
         "transistor_lock_clocks": lock if lock is not None else len(segment_codes) + 1,
-        "counted_clocks": len(counted), "trim_code": notes["trim_code"], "chgtol_repeats": repeats,
+        "counted_clocks": len(counted), "trim_code": notes["trim_code"],
         "idle_event_rate": idle_rate, "idle_levels_with_events": idle_levels,
         "idle_event_rate_quiet": quiet_rate, "idle_levels_with_events_quiet": quiet_levels,
         "leakage_pa": 1e12 * values["leakage"],

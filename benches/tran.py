@@ -80,14 +80,12 @@ def main():
             + "let digital = -v(vddd)*i(vddd_source)\n"
             + f"meas tran analog_power avg analog from={FIRST_EDGE:.6g} to={stop:.6g}\n"
             + f"meas tran digital_power avg digital from={FIRST_EDGE:.6g} to={stop:.6g}\n.endc\n")
-    text, repeats = modulator.run_transient(
-        "tran", lambda tolerance: deck + modulator.transient(stop, charge_tolerance=tolerance) + control, folder, settings)
+    text = ngspice.run("tran", deck + modulator.transient(stop) + control, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     power = ngspice.measured(text, ["analog_power", "digital_power"])
     figures = evaluate(folder / "tran.txt", segments, above, ramp_edges, float(settings["SIGNOFF_VDDD"]))
     figures["analog_power_uw"] = power["analog_power"] * 1e6
     figures["digital_power_uw"] = power["digital_power"] * 1e6
     figures["trim_code"] = code
-    figures["chgtol_repeats"] = repeats
     figures["cpu_seconds"] = ngspice.cpu_seconds()
     figures["cpu_per_clock"] = measure.per_clock(figures["cpu_seconds"], last + 1)
     ngspice.report(figures)

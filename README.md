@@ -59,20 +59,69 @@ Open items, each with its reason in `signoff/pending`:
 
 ```
 make tran CORNER=ss     # search-and-ramp bench of the whole modulator at one corner
+make agree CORNER=ss    # the same ramp on transistors and in the model, clock by clock
+make model-sndr         # the model's SNDR at ss; writes its spectrum
 make gds                # draws build/gds/quantizer.gds
-make flow               # conversion_control through the stock OpenROAD flow, slack and violations
 make lvs                # draws and extracts the quantizer (build/extracted/quantizer.spice)
-make test               # unit tests, then both sign-off configurations
+make flow               # conversion_control through the stock OpenROAD flow, slack and violations
 make logic              # the logic's bench in the model and its reset test, in Icarus
+make test               # unit tests, then both sign-off configurations
+make datasheet          # doc/datasheet.md and its plots from the last make test
 ```
 
-`make psr`, `make gain` and `make memory` run the other modulator benches at one corner in the same way. `make crossings` runs each block's shortest bench at the crossings of doc/crossings.md, `make tran-mismatch` runs tran at tt with three mismatch draws, and `make layout-png` redraws the layout picture; none of these is part of CI. The logic is compiled from source by `make rtl`, which the targets above run first. `.ci/run` installs pytest and runs `make test`.
+`make psr`, `make gain` and `make memory` run the other modulator benches at one corner in the same way. `make crossings` runs each block's shortest bench at the crossings of doc/crossings.md, `make tran-mismatch` runs tran at tt with three mismatch draws, `make model-mismatch` runs the model at ss with 30 draws of DAC mismatch and offset, and `make layout-png` redraws the layout picture; none of these is part of CI. The logic is compiled from source by `make rtl`, which the targets above run first. `.ci/run` installs pytest and NumPy and runs `make test`. `make datasheet` needs matplotlib (`pip install matplotlib`), which CI does not use.
 
 The sign-off command `signoff` is a tool that this project needs; it is installed on the project's machines and is not part of the repository. `make test` runs `signoff run signoff/quantizer.toml` and then `signoff run signoff/abeam_delta.toml`, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the modulator's verdict is SIGNOFF OPEN.
 
 ## Design constant
 
-The sampling instant of every bench, and of the model to come, is the end of sampling less tau_d = 3.5 ns, the pre-amplifier's group delay at tt and trim code 2 with the quantizer's schematic as load (preamp bench at tt, 3.49 ns). With the extracted quantizer as load the gain bench reads 3.66 ns at tt and 3.20 to 4.10 ns over the corners, so tau_d stays within 0.2 ns of tt.
+The sampling instant of every bench, and of the model, is the end of sampling less tau_d = 3.5 ns, the pre-amplifier's group delay at tt and trim code 2 with the quantizer's schematic as load (preamp bench at tt, 3.49 ns). With the extracted quantizer as load the gain bench reads 3.66 ns at tt and 3.20 to 4.10 ns over the corners, so tau_d stays within 0.2 ns of tt.
+
+## Real-number model
+
+model/ holds a real-number SystemVerilog model of the analog path around the unchanged rtl/conversion_control.sv, one module per block with the cells' names, run by Icarus. The analog modules are evaluated on a 1 ns grid.
+
+| Module | Equation and parameters |
+|---|---|
+| feedback_dac | VRES = VCM + o_H + G_S (VIN - V_DAC(D)) + m r_old + I_leak t / C_H, set at each update and tracking VIN between them. V_DAC is VREFN plus the bits' unit counts times LSB. o_H is taken for the direction of the last code step, r_old is VRES - VCM just before the update, and a kT/C sample is added at each update |
+| preamplifier | G_A (VRES - VCM) through two real poles, solved exactly for an input that moves linearly across each grid step, plus its output offset and a noise sample drawn at each SMP rise |
+| quantizer | Q counts the fifteen thresholds below the sample taken as SMP falls. Q and RDY follow 15 ns later, the specification's RDY limit |
+| clock_generator | SMP is CLK, EVT is captured at the rising edge, and an update strikes 5 ns later, within the 4.3 to 7 ns in which PHI2 rises |
+
+abeam/parameters.py takes every parameter from block runs that the model's benches make at their own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+- the trim search of the whole modulator chooses the code and gives G_A there, and the pre-amplifier's output offset from the middle of its two steps;
+- a hold-node run (feedback_dac, pre-amplifier, bias and clock generator, the quantizer as its input capacitance) gives G_S from a 4 mV step of VIN, m and o_H for a step down and a step up to code 56, the leakage over 16 idle clocks and the hold capacitance from a 64-unit probe bank;
+- an AC run at the chosen code with the extracted quantizer as load gives the low-frequency gain, the group delay at 1 MHz and the -3 dB bandwidth, from which two real poles follow, and a .noise run in the same deck integrates the output noise up to 20 GHz and checks that the four rppd loads make noise;
+- the extracted quantizer alone converts four inputs, 0.25 LSB_q apart, about each of its thresholds to codes 1, 8, 9 and 15, and the thresholds between are spaced evenly on each side of code 8;
+- the DAC's bit weights are the unit counts on each bottom plate of feedback_dac in the netlist.
+
+The hold node's noise is kT/C of the measured hold capacitance, and the pre-amplifier's is its integrated output noise from .noise. Both are estimates, since ngspice has no periodic noise analysis, and the model adds them as seeded normal samples. The agree bench runs the model without noise, because the transient has none.
+
+The model bench takes a -1 dBFS tone at 98.9 kHz (81 cycles in 16384 clocks, after 64 clocks of search) and gives SNDR over 350 kHz from abeam/spectrum.py. The events bench takes a -3 dBFS tone at 299 kHz over 4096 clocks and divides the level crossings of the ideal input by the CNG events. The agree bench runs the transistors from the 0.15 V reset through the ramp, exactly as tran's last segment, and the noiseless model on the same VIN and RST_N. It compares their codes after every edge that ramp_error counts and prints beside the figure both offsets that ramp_error would remove. It also runs the model's idle sweep at its corner: twenty DC inputs over one LSB above code 64, 200 clocks each, with the corner's leakage, the refresh, and with and without noise.
+
+## Verification of the logic
+
+Two Icarus benches of the sign-off configuration check conversion_control. Each runs once, because no SPICE corner bears on them.
+
+The logic bench (benches/logic.py, tests/logic/logic_bench.sv) runs the unchanged RTL inside the real-number model with nominal parameters (tests/cases/logic_parameters.txt). Its stimulus (tests/cases/logic_stimulus.txt) holds DC levels with idle stretches, steps of every size up and down, ramps of 1 to 6.5 LSB per clock, inputs beyond both ends of the range, resets in normal operation and during the search, short reset pulses between two edges, and 160 random DC levels and ramps of up to 8 LSB per clock from a fixed seed. At every rising edge an independent reference of the loop takes Q and RDY from the model's quantizer, predicts EVT before the edge and D, CNG, UD, DELTA and SEARCH after it, and counts every difference. The reference releases the reset through two synchroniser stages, which is what a lock within 9 clocks implies, forces an update at the 16th edge after the last one, and expects UD low when no step is applied. A coverage item that the stimulus never reaches counts as a failure.
+
+The reset test (benches/reset.py, tests/logic/reset_test.sv) runs the RTL alone. It starts with every input unknown and the clock running, asserts RST_N, and from then on counts the output bits that are X or Z, 1 ns after both edges of every clock, through reset with unknown and then known inputs, release, 60 clocks of seeded quantizer codes, 40 idle clocks and the searches. It then gives reset pulses of 1, 2, 3 and 5 ns between two edges and checks that each one sets D to 64 at once and restarts the search from 64, with Q at 8 or 7 for each bit so that every decision sits at the boundary.
+
+| Figure | Limit | Value |
+|---|---|---|
+| logic.failures | 0 | 0 |
+| Clocks and checks of the logic bench | | 3797 clocks, 22812 checks |
+| Searches completed | | 4 |
+| Applied steps of +1 to +5 | | 124, 218, 196, 146, 448 |
+| Applied steps of -1 to -5 | | 156, 211, 180, 173, 452 |
+| Clocks with the code held at 0 and at 127 by an input beyond the end | | 239 and 249 |
+| Steps shortened at an end of the range | | 24 |
+| Refreshes | | 47 |
+| Resets in normal operation, and between two edges | | 3 and 2 |
+| reset.unknown_outputs | 0 | 0 of 5726 checked bits |
+| reset.restart_errors (project row logic_restart) | 0 | 0 in 4 restarts |
+
+These figures come from `signoff sim signoff/abeam_delta.toml logic reset --out build/logic_sim` (`make logic`). The logic bench took about 4 CPU seconds and the reset test 0.3. We found no disagreement between the RTL and the loop as the architecture describes it. The model's quantizer always has RDY high by the next edge, so the logic bench never sees a step held back by RDY, and the RTL's own bench in tests/rtl checks that case. The planted fault tests/faults/step_clip_four.patch clips the step at 4 instead of 5. Applied to a copy of the tree, it gave logic.failures = 2222. The faults check of `signoff run` was not run for it.
 
 ## Logic flow
 
@@ -105,29 +154,7 @@ tran was run once at tt with three fixed mismatch draws of every device (`make t
 
 Every draw locks within 9 clocks and tracks the ramp within 0.04 LSB. The static offset moves with the pre-amplifier's and latch's offset (1.98 mV sigma at VRES, about 1 LSB at the input), which ramp_error removes and the lock judgement shares across the three DC inputs. Each run took about 1900 to 2000 CPU s.
 
-## Verification of the logic
-
-Two Icarus benches of the sign-off configuration check conversion_control. Each runs once, because no SPICE corner bears on them.
-
-The logic bench (benches/logic.py, tests/logic/logic_bench.sv) runs the unchanged RTL inside the real-number model with nominal parameters (tests/cases/logic_parameters.txt). Its stimulus (tests/cases/logic_stimulus.txt) holds DC levels with idle stretches, steps of every size up and down, ramps of 1 to 6.5 LSB per clock, inputs beyond both ends of the range, resets in normal operation and during the search, short reset pulses between two edges, and 160 random DC levels and ramps of up to 8 LSB per clock from a fixed seed. At every rising edge an independent reference of the loop takes Q and RDY from the model's quantizer, predicts EVT before the edge and D, CNG, UD, DELTA and SEARCH after it, and counts every difference. The reference releases the reset through two synchroniser stages, which is what a lock within 9 clocks implies, forces an update at the 16th edge after the last one, and expects UD low when no step is applied. A coverage item that the stimulus never reaches counts as a failure.
-
-The reset test (benches/reset.py, tests/logic/reset_test.sv) runs the RTL alone. It starts with every input unknown and the clock running, asserts RST_N, and from then on counts the output bits that are X or Z, 1 ns after both edges of every clock, through reset with unknown and then known inputs, release, 60 clocks of seeded quantizer codes, 40 idle clocks and the searches. It then gives reset pulses of 1, 2, 3 and 5 ns between two edges and checks that each one sets D to 64 at once and restarts the search from 64, with Q at 8 or 7 for each bit so that every decision sits at the boundary.
-
-| Figure | Limit | Value |
-|---|---|---|
-| logic.failures | 0 | 0 |
-| Clocks and checks of the logic bench | | 3797 clocks, 22812 checks |
-| Searches completed | | 4 |
-| Applied steps of +1 to +5 | | 124, 218, 196, 146, 448 |
-| Applied steps of -1 to -5 | | 156, 211, 180, 173, 452 |
-| Clocks with the code held at 0 and at 127 by an input beyond the end | | 239 and 249 |
-| Steps shortened at an end of the range | | 24 |
-| Refreshes | | 47 |
-| Resets in normal operation, and between two edges | | 3 and 2 |
-| reset.unknown_outputs | 0 | 0 of 5726 checked bits |
-| reset.restart_errors (project row logic_restart) | 0 | 0 in 4 restarts |
-
-These figures come from `signoff sim signoff/abeam_delta.toml logic reset --out build/logic_sim` (`make logic`). The logic bench took about 4 CPU seconds and the reset test 0.3. We found no disagreement between the RTL and the loop as the architecture describes it. The model's quantizer always has RDY high by the next edge, so the logic bench never sees a step held back by RDY, and the RTL's own bench in tests/rtl checks that case. The planted fault tests/faults/step_clip_four.patch clips the step at 4 instead of 5. Applied to a copy of the tree, it gave logic.failures = 2222. The faults check of `signoff run` was not run for it.
+The model was run once at ss with 30 seeded draws of every DAC and C_S unit (0.87 % sigma, the kit's MIM mismatch for a 1.15 um unit) and of the offset at VRES (2.0 mV sigma, the offset row's figure), with the parameters of its own block runs at ss (`make model-mismatch`, outside CI, on the tree of commit ea78346). SNDR was 53.5 dB at worst, 54.9 dB on average and 0.42 dB sigma, against 55.0 dB without mismatch. The quantizer's thresholds were not drawn.
 
 ## CPU time
 
@@ -156,10 +183,11 @@ The tran bench now sets chgtol = 5e-14, which lets the small charges of the logi
 | cells/ | one hand-written SPICE subcircuit per block, and the top level abeam_delta.sp |
 | layout/ | the quantizer's klayout.db script and its plot script |
 | rtl/ | conversion_control.sv and its d_cosim wrapper |
+| model/ | the real-number model, one module per block, and its run bench |
 | flow/ | the OpenROAD flow settings, constraints and final checks of conversion_control |
 | benches/ | ngspice decks and the Python drivers of the modulator benches and of the logic flow |
-| abeam/ | bench fixture, trim search and the measurements, with tests in tests/ |
+| abeam/ | bench fixture, trim search, the model's parameters and runs, the spectrum and the measurements, with tests in tests/ |
 | tests/ | unit tests, the RTL's own bench (rtl/), the logic bench and reset test (logic/), planted faults (faults/) and hand-made test inputs (cases/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| crossings/ | configurations of the crossings and of the mismatch run, outside CI |
-| doc/ | design review table, design failures, crossings and the layout picture |
+| crossings/ | configurations of the crossings and of the mismatch runs, outside CI |
+| doc/ | datasheet with its template, generator and plots, design review table, design failures, crossings and the layout picture |
