@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with the rows after them from the review of the first circuit and the work that closed it.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 6
      - Model agreement over the search clocks cannot hold near a search threshold.
      - medium
-     - The agreement row counts the clocks that ramp_error counts; the search clocks' difference is printed beside it.
-     - agree bench (not built yet, listed in signoff/pending)
+     - The agreement row counts the clocks that ramp_error counts; the search clocks' difference is printed beside it. In the sign-off run the search clocks differ by 0 LSB at every corner, and the counted clocks by 0 / 1 / 1 / 0 LSB (tt / ss / ss_cold / ff).
+     - agree bench at every corner (code_diff_lsb, search_diff_lsb)
    * - 7
      - CI time was budgeted for tran alone.
      - medium
@@ -80,8 +80,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 14
      - Q could change at the clock edge that registers it.
      - medium
-     - The quantizer registers Q and changes it only when a conversion completes, 29 to 35 ns into the clock at every corner. RDY, which first fell with SMP's rise and raced the same edge, now stays high until the next sampling ends. The logic's input constraint waits for the flow.
-     - rdy at every corner; flow constraints not built yet (listed in signoff/pending)
+     - The quantizer registers Q and changes it only when a conversion completes, 29 to 35 ns into the clock at every corner. RDY, which first fell with SMP's rise and raced the same edge, now stays high until the next sampling ends. The logic's flow takes Q and RDY 25 to 40 ns after the rising edge (SMP falls at 25 ns and RDY comes within 15 ns), and the routed logic has 0.573 ns of setup and 0.123 ns of hold slack at worst over the kit's slow and fast corners with a 5 % derate.
+     - rdy at every corner; flow bench (flow/conversion_control/constraint.sdc, worst_slack_ns)
    * - 15
      - Lock was judged against the segment's own settled code, so a code stuck at 64 or settled on a wrong level passed.
      - high
@@ -120,13 +120,13 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R4
      - tran took 18 to 29 CPU minutes per corner and the whole CI 174 CPU minutes.
      - high
-     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. tran took 1944 CPU s at ss_cold against 900 s and the CI 39.8 minutes and 207 CPU minutes, with the extracted quantizer. chgtol = 5e-14 in the tran bench then cut the time points at tt from 72,930 to 42,316 and the CPU time from 2051 to 1338 s with the same codes; the other corners and the CI were not run again. Listed in signoff/pending.
+     - 17-clock DC segments, 6 clocks above range, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved. reltol 1e-4 and xtrtol 3 stay, since xtrtol 5 stopped the modulator at ff and in a close decision at tt. tran took 1944 CPU s at ss_cold against 900 s and the CI 39.8 minutes and 207 CPU minutes, with the extracted quantizer. chgtol = 5e-14 cut tran by a third with the same codes, but stopped ngspice at ss in tran and at ss_cold in agree in a sign-off run, so it was dropped (doc/failures.md). With the model's benches and the agreement's transistor half the CI is further over its budget. Listed in signoff/pending.
      - tran and psr print cpu_seconds and cpu_per_clock; the CI's wall time and CPU minutes in the README
    * - R5
      - The model formed VRES without the hold node's static offset, but the agreement row compares raw codes.
      - medium
-     - The memory bench prints the hold node's offset o_H for both step directions (-0.53 to +0.01 mV over the corners) for the model to fit. The model is not built yet.
-     - memory bench; agree (listed in signoff/pending)
+     - The model's hold-node run fits o_H after a step down and a step up at each corner (-0.49 and -0.53 mV at ss), and the model carries it with the pre-amplifier's output offset and the extracted quantizer's measured thresholds. The agree bench prints the offsets that ramp_error removes: transistors -0.40 / -0.49 / -0.50 / -0.40 LSB and model -0.40 / -0.40 / -0.40 / -0.40 LSB (tt / ss / ss_cold / ff).
+     - agree at every corner (code_diff_lsb with transistor_ramp_offset_lsb and model_ramp_offset_lsb)
    * - R6
      - LVS fails if the layout adds dummy units and dummy fingers that cells/quantizer.sp lacks.
      - medium
@@ -162,3 +162,23 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - medium
      - None yet. 0.4 mV (0.05 LSB_q) of the settling is left at the end of sampling at ss_cold, which is the planned settling budget, and ramp_error at ss and ss_cold (0.88 and 0.86 LSB) may carry part of it.
      - memory bench at every corner (tau and the 10 ns settling error); tran
+   * - 24
+     - The model's first comparison at tt read 4 LSB on the ramp and 32 in the search, because the model's record k was the transistors' edge k - 1.
+     - medium
+     - Both code lists are indexed by the edge, and the same run then reads 0 on every clock.
+     - agree at every corner
+   * - 25
+     - The extracted quantizer's thresholds are not an even grid: at tt the thresholds to codes 1, 8, 9 and 15 lie at -7.25, -0.5, +0.75 and +6.75 LSB_q, so code 8 is 1.25 LSB wide, and a model with alpha and one offset misses by up to 0.25 LSB.
+     - medium
+     - The model takes the four measured thresholds, each within 0.125 LSB_q, and spaces the others evenly on each side of code 8.
+     - the model's quantizer run at every corner; agree
+   * - 26
+     - At ss and ss_cold the transistors' codes sit one LSB below the model's for five or six clocks before the top of the ramp, where every input lies 0.1 LSB from a threshold. The transistors' ramp offset is 0.09 and 0.10 LSB lower than the model's.
+     - low
+     - None. The agreement holds at 1 LSB, the row's limit. The threshold probes resolve 0.125 LSB_q, and the difference is of that order.
+     - agree at ss and ss_cold
+   * - 27
+     - chgtol = 5e-14, which cut tran by a third with the same codes at tt, stopped ngspice with a timestep too small in tran at ss and in agree at ss_cold in the sign-off run.
+     - high
+     - Dropped. tran and agree run at the default chgtol, as in every earlier sign-off run.
+     - tran and agree at every corner in CI

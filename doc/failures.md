@@ -56,7 +56,7 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 
 **chgtol of 7e-14 and above moved VRES too far.** At 7e-14 and 1e-13 the deck took 39 % and 45 % fewer iterations with the same codes, but VRES at the sampling instants moved by up to 84 and 109 uV. With xtrtol 2, chgtol 1e-13 took 39 % fewer and moved VRES by 81 uV. A tighter chgtol of 3e-15 moved VRES the other way by up to 20 uV, which is the error of the reference itself. Not adopted.
 
-**The tran bench spent its time on 10 ps steps through every edge.** A clock took about 650 time points, 420 of them in the 8 ns of the conversion and 250 about the rising clock edge, with about five Newton iterations each when rejected steps are counted. ngspice holds the truncation error of a charge below chgtol to reltol times chgtol, 1e-18 C at reltol 1e-4, and most charges of the logic, the latch and the switch gates are that small. Fix: chgtol = 5e-14 in the tran bench. On the short deck it took 34 % fewer iterations at tt, 38 % at ss_cold and 33 % at ff, with the same codes and VRES within 52, 36 and 49 uV of the reference. In the tran bench at tt the 111 codes, CNG and SEARCH stayed the same, the time points fell from 72,930 to 42,316 and the CPU time from 2051 to 1338 s, with both runs side by side on one machine. ramp_error moved from 0.037 to 0.042 LSB with the same codes, since VIN's samples moved by 0.005 LSB. The rdy bench at the same truncation floor (chgtol 2.1e-14 at its trtol of 7) had no code errors at tt and ss_cold. The trim search and psr keep the default chgtol, since they were not run with it.
+**The tran bench spent its time on 10 ps steps through every edge, and a looser chgtol stopped ngspice.** A clock took about 650 time points, 420 of them in the 8 ns of the conversion and 250 about the rising clock edge, with about five Newton iterations each when rejected steps are counted. ngspice holds the truncation error of a charge below chgtol to reltol times chgtol, 1e-18 C at reltol 1e-4, and most charges of the logic, the latch and the switch gates are that small. chgtol = 5e-14 took 34 % fewer iterations at tt, 38 % at ss_cold and 33 % at ff on the short deck, with the same codes and VRES within 52, 36 and 49 uV of the reference, and in the tran bench at tt the 111 codes, CNG and SEARCH stayed the same while the CPU time fell from 2051 to 1338 s, both runs side by side on one machine. In the sign-off run of commit df2bd5a, though, it stopped ngspice with a timestep too small in tran at ss (at 2.19 us) and in agree at ss_cold (at 3.64 us), and the other six runs gave 1282 to 1321 s for tran and 984 to 1090 s for agree. A repeat of such a run at the default chgtol (commit 0dbe664) gave its figures, but signoff voids a run whose command names an ngspice error, and it should, so that was dropped too. Not adopted: tran and agree run at the default chgtol.
 
 ## Pre-amplifier and bias
 
