@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 6
      - Model agreement over the search clocks cannot hold near a search threshold.
      - medium
-     - The agreement row counts the clocks that ramp_error counts; the search clocks' difference is printed beside it. In the sign-off run the search clocks differ by 0 LSB at every corner, and the counted clocks by 0 / 1 / 1 / 0 LSB (tt / ss / ss_cold / ff).
+     - The agreement row counts the clocks that ramp_error counts; the search clocks' difference is printed beside it. In the sign-off run of c831581 the search clocks differ by 0 LSB at every corner, and the counted clocks by 0 / 1 / 1 / 0 LSB (tt / ss / ss_cold / ff).
      - agree bench at every corner (code_diff_lsb, search_diff_lsb)
    * - 7
      - CI time was budgeted for tran alone.
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - A code resting at 0 or 127, or on a static input, is never refreshed, so hold-node leakage opens a dead zone of tens of LSB after milliseconds.
      - high
      - conversion_control forces an update (EVT high, CNG low, D unchanged) after 16 clocks without one (row R3).
-     - RTL bench cases at codes 0, 93 and 127 with the exact interval; leakage bench; the model's idle event rate is not built yet (listed in signoff/pending)
+     - RTL bench cases at codes 0, 93 and 127 with the exact interval; leakage bench; the model's idle sweep in agree at every corner (idle_event_rate, 0.023 to 0.136 events per clock with noise in the sign-off run of c831581)
    * - 13
      - The ripple bench measured only half of the residue's movement, since an update at the ripple's trough leaves the coupling of the full swing.
      - medium
@@ -80,7 +80,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 14
      - Q could change at the clock edge that registers it.
      - medium
-     - The quantizer registers Q and changes it only when a conversion completes, 29 to 35 ns into the clock at every corner. RDY, which first fell with SMP's rise and raced the same edge, now stays high until the next sampling ends. The logic's flow takes Q and RDY 25 to 40 ns after the rising edge (SMP falls at 25 ns and RDY comes within 15 ns), and the routed logic has 0.573 ns of setup and 0.123 ns of hold slack at worst over the kit's slow and fast corners with a 5 % derate.
+     - The quantizer registers Q and changes it only when a conversion completes, 29 to 35 ns into the clock at every corner. RDY, which first fell with SMP's rise and raced the same edge, now stays high until the next sampling ends. The logic's flow takes Q and RDY 25 to 40 ns after the rising edge (SMP falls at 25 ns and RDY comes within 15 ns), and the routed logic has 0.573 ns of setup and 0.123 ns of hold slack (flow bench in the sign-off run of c831581) at worst over the kit's slow and fast corners with a 5 % derate.
      - rdy at every corner; flow bench (flow/conversion_control/constraint.sdc, worst_slack_ns)
    * - 15
      - Lock was judged against the segment's own settled code, so a code stuck at 64 or settled on a wrong level passed.
@@ -125,7 +125,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R5
      - The model formed VRES without the hold node's static offset, but the agreement row compares raw codes.
      - medium
-     - The model's hold-node run fits o_H after a step down and a step up at each corner (-0.49 and -0.53 mV at ss), and the model carries it with the pre-amplifier's output offset and the extracted quantizer's measured thresholds. The agree bench prints the offsets that ramp_error removes: transistors -0.40 / -0.49 / -0.50 / -0.40 LSB and model -0.40 / -0.40 / -0.40 / -0.40 LSB (tt / ss / ss_cold / ff).
+     - The model's hold-node run fits o_H after a step down and a step up at each corner (-0.49 and -0.53 mV at ss), and the model carries it with the pre-amplifier's output offset and the extracted quantizer's measured thresholds. In the sign-off run of c831581 the agree bench prints the offsets that ramp_error removes: transistors -0.40 / -0.49 / -0.50 / -0.40 LSB and model -0.40 / -0.40 / -0.40 / -0.40 LSB (tt / ss / ss_cold / ff).
      - agree at every corner (code_diff_lsb with transistor_ramp_offset_lsb and model_ramp_offset_lsb)
    * - R6
      - LVS fails if the layout adds dummy units and dummy fingers that cells/quantizer.sp lacks.
@@ -168,17 +168,17 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - Both code lists are indexed by the edge, and the same run then reads 0 on every clock.
      - agree at every corner
    * - 25
-     - The extracted quantizer's thresholds are not an even grid: at tt the thresholds to codes 1, 8, 9 and 15 lie at -7.25, -0.5, +0.75 and +6.75 LSB_q, so code 8 is 1.25 LSB wide, and a model with alpha and one offset misses by up to 0.25 LSB.
+     - The extracted quantizer's thresholds are not an even grid: in the model's quantizer run at tt while the model was built (tree of commit 4b8e125) the thresholds to codes 1, 8, 9 and 15 lie at -7.25, -0.5, +0.75 and +6.75 LSB_q, so code 8 is 1.25 LSB wide, and a model with alpha and one offset misses by up to 0.25 LSB.
      - medium
      - The model takes the four measured thresholds, each within 0.125 LSB_q, and spaces the others evenly on each side of code 8.
      - the model's quantizer run at every corner; agree
    * - 26
-     - At ss and ss_cold the transistors' codes sit one LSB below the model's for five or six clocks before the top of the ramp, where every input lies 0.1 LSB from a threshold. The transistors' ramp offset is 0.09 and 0.10 LSB lower than the model's.
+     - At ss and ss_cold the transistors' codes sit one LSB below the model's for five or six clocks before the top of the ramp, where every input lies 0.1 LSB from a threshold. The transistors' ramp offset is 0.09 and 0.10 LSB lower than the model's (sign-off run of c831581).
      - low
      - None. The agreement holds at 1 LSB, the row's limit. The threshold probes resolve 0.125 LSB_q, and the difference is of that order.
      - agree at ss and ss_cold
    * - 27
-     - chgtol = 5e-14, which cut tran by a third with the same codes at tt, stopped ngspice with a timestep too small in tran at ss and in agree at ss_cold in the sign-off run.
+     - chgtol = 5e-14, which cut tran by a third with the same codes at tt, stopped ngspice with a timestep too small in tran at ss and in agree at ss_cold in the sign-off runs of df2bd5a and 0dbe664.
      - high
      - Dropped. tran and agree run at the default chgtol, as in every earlier sign-off run.
      - tran and agree at every corner in CI

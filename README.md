@@ -128,13 +128,13 @@ The reset test (benches/reset.py, tests/logic/reset_test.sv) runs the RTL alone.
 | reset.unknown_outputs | 0 | 0 of 5726 checked bits |
 | reset.restart_errors (project row logic_restart) | 0 | 0 in 4 restarts |
 
-These figures come from `signoff sim signoff/abeam_delta.toml logic reset --out build/logic_sim` (`make logic`). The logic bench took about 4 CPU seconds and the reset test 0.3. We found no disagreement between the RTL and the loop as the architecture describes it. The model's quantizer always has RDY high by the next edge, so the logic bench never sees a step held back by RDY, and the RTL's own bench in tests/rtl checks that case. The planted fault tests/faults/step_clip_four.patch clips the step at 4 instead of 5. Applied to a copy of the tree, it gave logic.failures = 2222, and the faults check of the sign-off run caught it.
+These figures come from `signoff sim signoff/abeam_delta.toml logic reset --out build/logic_sim` (`make logic`) on commit f02ef6d, and the sign-off run of c831581 gave the same three rows. The logic bench took about 4 CPU seconds and the reset test 0.3. We found no disagreement between the RTL and the loop as the architecture describes it. The model's quantizer always has RDY high by the next edge, so the logic bench never sees a step held back by RDY, and the RTL's own bench in tests/rtl checks that case. The planted fault tests/faults/step_clip_four.patch clips the step at 4 instead of 5. Applied to a copy of the tree, it gave logic.failures = 2222, and the faults check of the sign-off run caught it.
 
 ## Logic flow
 
 conversion_control goes alone through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with the settings in flow/conversion_control/. It is synthesised with the slang frontend, placed at 40 % core utilisation, given a clock tree, routed and filled. The flow repairs timing at the slow and fast corners together, after the clock tree, with the SDC read again on the propagated clock. benches/flow.py runs the flow and then opens the final database once for each corner, with only that corner's Liberty loaded. It extracts the routed wiring with the flow's OpenRCX rules, applies a 5 % derate early and late, and reads setup and hold slack (recovery and removal included) and the violations.
 
-The figures below come from `signoff sim signoff/abeam_delta.toml flow --out build/flow_sim` on commit f7c4fa9, 2026-12-21, with two cores, and the sign-off run above gave the same worst slack and violations.
+The figures below come from `signoff sim signoff/abeam_delta.toml flow --out build/flow_sim` on commit f7c4fa9, 2026-12-21, with two cores, and the sign-off run of c831581 gave the same worst slack and violations.
 
 | Figure | Limit | sg13g2_stdcell slow_1p08V_125C | sg13g2_stdcell fast_1p32V_m40C |
 |---|---|---|---|
@@ -165,7 +165,7 @@ The model was run once at ss with 30 seeded draws of every DAC and C_S unit (0.8
 
 ## CPU time
 
-CPU seconds of the modulator benches at ss_cold in the sign-off run above, one ngspice thread per run, with eight runs sharing the machine. tran, psr and agree print their own CPU time (`cpu_seconds`, the Python driver and its ngspice runs).
+CPU seconds of the modulator benches at ss_cold in the sign-off run of c831581, one ngspice thread per run, with eight runs sharing the machine. tran, psr and agree print their own CPU time (`cpu_seconds`, the Python driver and its ngspice runs).
 
 | Bench | ss_cold | Budget |
 |---|---|---|

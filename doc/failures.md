@@ -146,8 +146,8 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 
 ## Real-number model
 
-**The model was one clock late against the transistors.** The agree bench read the transistors' code after edge k and the model's record k, but the modulator benches put their first clock edge at edge 0, so record k was edge k - 1. The first comparison at tt read 4 LSB on the ramp and 32 in the search. Fix: both lists are indexed by the edge, and the same run then reads 0 on every clock.
+**The model was one clock late against the transistors.** The agree bench read the transistors' code after edge k and the model's record k, but the modulator benches put their first clock edge at edge 0, so record k was edge k - 1. The first comparison at tt (agree on the tree of commit 4b8e125) read 4 LSB on the ramp and 32 in the search. Fix: both lists are indexed by the edge, and the same run then reads 0 on every clock.
 
 **Icarus refused arrays as subroutine ports and inout function arguments.** The first model passed the PWL tables to one interpolation function and drew its noise from a function with an inout seed. Fix: one function per table, and the normal draw is a task.
 
-**The quantizer's thresholds are not an even grid.** The extracted quantizer alone puts the thresholds to codes 1, 8, 9 and 15 at -7.25, -0.5, +0.75 and +6.75 LSB_q at tt, so code 8 is 1.25 LSB wide. A model with alpha and one offset would miss this by up to 0.25 LSB. Fix: the model takes the four measured thresholds and spaces the others evenly on each side of code 8.
+**The quantizer's thresholds are not an even grid.** The extracted quantizer alone puts the thresholds to codes 1, 8, 9 and 15 at -7.25, -0.5, +0.75 and +6.75 LSB_q at tt (the first model run, before commit 4b8e125), so code 8 is 1.25 LSB wide. A model with alpha and one offset would miss this by up to 0.25 LSB. Fix: the model takes the four measured thresholds and spaces the others evenly on each side of code 8.
