@@ -48,11 +48,13 @@ def main():
 
     ngspice.report({
         "sndr_db": sndr, "tone_hz": sine[1], "trim_code": notes["trim_code"],
-        "hold_gain": values["hold_gain"], "memory_pct": 100 * values["memory"],
+        "input_gain": values["input_gain"], "dac_gain": values["dac_gain"], "hold_gain": values["hold_gain"],
+        "memory_pct": 100 * values["memory"],
         "offset_down_mv": 1e3 * values["offset_down"], "offset_up_mv": 1e3 * values["offset_up"],
         "leakage_pa": 1e12 * values["leakage"], "preamp_gain": values["preamp_gain"],
         "group_delay_ns": 1e9 * notes["group_delay"], "alpha": notes["alpha"],
-        "latch_offset_mv": 1e3 * notes["latch_offset"], "hold_noise_uv": 1e6 * values["hold_noise"],
+        "latch_offset_mv": 1e3 * notes["latch_offset"], "threshold_7_8_lsb": notes["threshold8"],
+        "threshold_8_9_lsb": notes["threshold9"], "hold_noise_uv": 1e6 * values["hold_noise"],
         "preamp_noise_uv": 1e6 * values["preamp_noise"], "cpu_seconds": ngspice.cpu_seconds()})
 
 

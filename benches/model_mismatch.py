@@ -23,9 +23,11 @@ def drawn(values, seed):
     rng = random.Random(seed)
     sample_unit = sum(1 + UNIT_SIGMA * rng.gauss(0, 1) for _ in range(128)) / 128
     result = dict(values, seed=seed)
+    # A weight is its unit count and the carry's measured excess, which the draw keeps.
     for bit in range(7):
-        units = int(values[f"weight{bit}"])
-        result[f"weight{bit}"] = sum(1 + UNIT_SIGMA * rng.gauss(0, 1) for _ in range(units)) / sample_unit
+        weight = values[f"weight{bit}"]
+        units = round(weight)
+        result[f"weight{bit}"] = sum(1 + UNIT_SIGMA * rng.gauss(0, 1) for _ in range(units)) / sample_unit + weight - units
     offset = OFFSET_SIGMA * rng.gauss(0, 1)
     result["offset_down"] = values["offset_down"] + offset
     result["offset_up"] = values["offset_up"] + offset

@@ -12,7 +12,10 @@ module feedback_dac (
     import model_parameters::*;
 
     real vcm, vrefn, lsb;
-    real hold_gain;        // G_S
+    real input_gain;       // G_S, VIN to VRES through an update
+    real input_bow;        // k_S, V^-1, G_S grows by 2 k_S per volt of VIN above VCM
+    real dac_gain;         // G_D, DAC level to VRES through an update
+    real hold_gain;        // G_T, VIN to VRES while the hold node tracks
     real memory;           // m, share of the old residue left after an update
     real offset_down;      // o_H after a step of the code down, V at VRES
     real offset_up;        // o_H after a step up
@@ -22,8 +25,8 @@ module feedback_dac (
     real weight [7];       // bit weights in LSB
     integer seed;
 
-    real        v_dac;
-    real        held;      // o_H, m r_old and the noise sample of the last update
+    real        held;      // VRES - VCM that the last update set
+    real        sampled;   // VIN at the last update
     real        updated_at;
     logic       stepped_up;
     logic [6:0] code;
@@ -36,15 +39,19 @@ module feedback_dac (
         return vrefn + lsb * sum;
     endfunction
 
-    // VRES = VCM + o_H + G_S (VIN - V_DAC) + m r_old + drift
+    // VRES = VCM + o_H + G_S x + k_S x^2 - G_D (V_DAC - VCM) + m r_old + G_T (VIN - VIN_u) + drift,
+    // VIN_u being VIN at the update and x = VIN_u - VCM
     function automatic real residue(input real now);
-        return vcm + held + hold_gain * (vin - v_dac) + leakage / hold_capacitance * (now - updated_at) * 1.0e-9;
+        return vcm + held + hold_gain * (vin - sampled) + leakage / hold_capacitance * (now - updated_at) * 1.0e-9;
     endfunction
 
     initial begin
         vcm              = value("vcm");
         vrefn            = value("vrefn");
         lsb              = (value("vrefp") - vrefn) / 128.0;
+        input_gain       = value("input_gain");
+        input_bow        = value("input_bow");
+        dac_gain         = value("dac_gain");
         hold_gain        = value("hold_gain");
         memory           = value("memory");
         offset_down      = value("offset_down");
@@ -64,20 +71,22 @@ module feedback_dac (
         stepped_up = 1'b0;
         updated_at = 0.0;
         held       = 0.0;
-        v_dac      = level(code);
+        sampled    = vcm;
         vres       = vcm;
     end
 
     // UPDATE
     // The old residue is VRES just before the step, as the memory bench defines m.
     always @(posedge update) begin
-        real old_residue, sample;
+        real old_residue, sample, x;
         old_residue = vres - vcm;
         if (d != code) stepped_up = d > code;
         code       = d;
-        v_dac      = level(d);
+        sampled    = vin;
         updated_at = $realtime;
-        held       = (stepped_up ? offset_up : offset_down) + memory * old_residue;
+        x          = vin - vcm;
+        held       = (stepped_up ? offset_up : offset_down) + input_gain * x + input_bow * x * x
+                     - dac_gain * (level(d) - vcm) + memory * old_residue;
         if (hold_noise > 0.0) begin
             gaussian(seed, sample);
             held += hold_noise * sample;
