@@ -9,7 +9,7 @@ LOGIC := build/rtl/conversion_control.vvp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl logic tran psr gain memory agree flow unit test signoff crossings tran-mismatch model-mismatch gds lvs layout-png model-sndr datasheet clean
+.PHONY: all rtl logic tran psr gain memory flow unit test signoff crossings tran-mismatch model-mismatch gds lvs layout-png model-sndr datasheet clean
 
 all: rtl gds
 
@@ -25,7 +25,7 @@ logic:
 	signoff sim $(CONFIG) logic reset --out build/logic_sim
 
 # BENCHES AT ONE CORNER
-tran: rtl
+tran: rtl gds
 	signoff sim $(CONFIG) tran --corner $(CORNER)
 
 psr: rtl
@@ -36,9 +36,6 @@ gain: rtl
 
 memory:
 	signoff sim $(CONFIG) memory --corner $(CORNER)
-
-agree: rtl gds
-	signoff sim $(CONFIG) agree --corner $(CORNER)
 
 # REAL-NUMBER MODEL
 # The model bench at ss, with its block runs; the spectrum is left in build/model_sndr.

@@ -82,24 +82,24 @@ def settled_code(codes, clocks=8):
     return sum(codes[-clocks:]) / clocks
 
 
-def shared_offset(segments):
+def shared_offset(segments, clocks=8):
     """One static offset for every DC segment: the mean of settled code less ideal code.
 
-    segments is a list of (codes, input in volts).
+    segments is a list of (codes, input in volts); the settled code is the mean of the last clocks.
     """
     if not segments:
         raise MeasureError("no segments to take an offset from")
-    return sum(settled_code(codes) - design.ideal_code(vin) for codes, vin in segments) / len(segments)
+    return sum(settled_code(codes, clocks) - design.ideal_code(vin) for codes, vin in segments) / len(segments)
 
 
-def segment_lock(codes, vin, offset, tolerance=1.0):
+def segment_lock(codes, vin, offset, tolerance=1.0, clocks=8):
     """Lock clock of a DC segment against the ideal code plus the shared offset.
 
-    A segment whose settled code lies more than tolerance away from that target never locked,
-    so it returns None, as a code stuck anywhere else must not pass.
+    A segment whose settled code (the mean of its last clocks) lies more than tolerance away
+    from that target never locked, so it returns None, as a code stuck anywhere else must not pass.
     """
     target = design.ideal_code(vin) + offset
-    if abs(settled_code(codes) - target) > tolerance:
+    if abs(settled_code(codes, clocks) - target) > tolerance:
         return None
     return lock_clock(codes, target, tolerance)
 
@@ -196,3 +196,32 @@ def per_clock(seconds, clocks):
     if clocks < 1:
         raise MeasureError(f"a bench of {clocks} clocks has no time per clock")
     return seconds / clocks
+
+
+def code_differences(model, transistors, edges):
+    """Model's code less the transistors' after each edge given, both lists indexed by the edge.
+
+    Returns the differences, the largest in size and their mean.
+    """
+    if not edges:
+        raise MeasureError("no clocks to compare")
+    if len(model) != len(transistors):
+        raise MeasureError(f"{len(model)} model codes against {len(transistors)} transistor codes")
+    if min(edges) < 0 or max(edges) >= len(model):
+        raise MeasureError("a compared edge lies outside the run")
+    differences = [model[index] - transistors[index] for index in edges]
+    return differences, max(abs(value) for value in differences), sum(differences) / len(differences)
+
+
+def events_after_lock(events, lock):
+    """Events on the clocks after the lock clock (counted from 1); a segment that never locked has none counted.
+
+    events holds 0 or 1 for each clock of the segment.
+    """
+    if any(value not in (0, 1) for value in events):
+        raise MeasureError("an event flag is neither 0 nor 1")
+    if lock is None:
+        return 0
+    if not 1 <= lock <= len(events):
+        raise MeasureError(f"lock clock {lock} lies outside a segment of {len(events)} clocks")
+    return sum(events[lock:])

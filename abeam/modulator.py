@@ -17,9 +17,13 @@ def transient(stop, step=0.2e-9, max_step=MAX_STEP):
     return f".tran {step:.3g} {stop:.6g} 0 {max_step:.3g} uic\n"
 
 
-def run(saves):
-    """Opens the control section and runs, keeping only the vectors named."""
-    return f".control\nset xtrtol={XTRTOL}\nsave {' '.join(saves)}\nrun\n"
+def run(saves, reltol=None):
+    """Opens the control section and runs, keeping only the vectors named.
+
+    reltol, where given, replaces the configuration's 1e-4 for this run alone.
+    """
+    option = f"option reltol={reltol:g}\n" if reltol is not None else ""
+    return f".control\nset xtrtol={XTRTOL}\n{option}save {' '.join(saves)}\nrun\n"
 
 
 OUTPUTS = ["d_out6", "d_out5", "d_out4", "d_out3", "d_out2", "d_out1", "d_out0", "cng", "ud", "delta2", "delta1", "delta0", "search"]
@@ -95,6 +99,9 @@ XDUT vin vcm vrefp vrefn vdda vddd 0 clk rst_n gm_trim1 gm_trim0 {' '.join(OUTPU
 """
 
 
+# The search's transient runs at reltol 5e-4, in about half the CPU time of 1e-4. G_total moved
+# by 0.09 % at tt and not at all at ss_cold against 1e-4, with the same code chosen.
+TRIM_RELTOL = 5e-4
 TRIM_START = POWER_UP + 200e-9
 TRIM_STEP = 2 * design.LSB
 TRIM_HALF = 100e-9
@@ -128,7 +135,7 @@ def trim_search(folder, settings, details=None):
             for node in ("vin", "res", "q"):
                 measures.append(f"meas tran {node}_{tag}{code} find {node} at={at:.6g}")
     body = (ngspice.top_level(folder) + fixture(source_text(vin), source_text(clock), source_text(reset_start()), (source_text(trim1), source_text(trim0)))
-            + transient(stop) + run(["v(vin)", "v(xdut.vres)", "v(vcm)", "v(xdut.vqp)", "v(xdut.vqn)"]) + "let vin = v(vin)\nlet res = v(xdut.vres) - v(vcm)\nlet q = v(xdut.vqp) - v(xdut.vqn)\n"
+            + transient(stop) + run(["v(vin)", "v(xdut.vres)", "v(vcm)", "v(xdut.vqp)", "v(xdut.vqn)"], TRIM_RELTOL) + "let vin = v(vin)\nlet res = v(xdut.vres) - v(vcm)\nlet q = v(xdut.vqp) - v(xdut.vqn)\n"
             + "\n".join(measures) + "\n.endc\n")
     text = ngspice.run("trim", body, folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     gains = {}

@@ -35,7 +35,6 @@ SOURCES = {
     "carry": "schematic, mismatch",
     "model": "model, parameters from block runs",
     "events": "model, parameters from block runs",
-    "agree": "model against transistors",
     "logic": "RTL around the model",
     "reset": "RTL",
     "flow": "routed logic",
@@ -236,16 +235,20 @@ def main(run, out):
     fields = {
         "RUN": name,
         "ROWS": rows_table(rows, values),
-        "IDLE": corner_table(run, "agree", [
+        "IDLE": corner_table(run, "tran", [
             ("idle_event_rate", "events per clock, with noise", 1),
             ("idle_levels_with_events", "levels of 20 with any event, with noise", 1),
-            ("idle_event_rate_quiet", "events per clock, without noise", 1),
-            ("idle_levels_with_events_quiet", "levels of 20 with any event, without noise", 1),
+            ("idle_event_rate_noiseless", "events per clock, without noise", 1),
+            ("idle_levels_with_events_noiseless", "levels of 20 with any event, without noise", 1),
             ("leakage_pa", "hold-node leakage in the model (pA)", 1)], "Model, DC inputs over one LSB"),
         "LEAKAGE": corner_table(run, "leakage", [
             ("leakage_pa", "leakage into the hold node (pA)", 1),
             ("hold_drift_lsb", "drift over 16 clocks (LSB)", 1)], "Leakage bench"),
-        "AGREE": corner_table(run, "agree", [
+        "STILL": corner_table(run, "tran", [
+            ("events_after_lock_060", "events after lock at 0.6 V", 1),
+            ("events_after_lock_105", "events after lock at 1.05 V", 1),
+            ("events_after_lock_015", "events after lock at 0.15 V", 1)], "Transistors, DC segments of tran"),
+        "AGREE": corner_table(run, "tran", [
             ("code_diff_lsb", "largest code difference on the counted clocks (LSB)", 1),
             ("mean_diff_lsb", "mean difference, model less transistors (LSB)", 1),
             ("search_diff_lsb", "largest difference in the search (LSB)", 1),

@@ -90,6 +90,17 @@ def test_shared_offset_is_the_mean_of_the_settled_errors():
     assert measure.shared_offset(segments) == pytest.approx(2.0)
 
 
+def test_settled_code_takes_the_last_clocks_asked_for():
+    codes = [64, 96, 80, 72, 68, 66, 65, 64, 64, 64, 64, 65, 65]
+    assert measure.settled_code(codes, 4) == pytest.approx(64.5)
+    assert measure.settled_code(codes) == pytest.approx(64.625)
+    segments = [(codes, vin_of(64))]
+    assert measure.shared_offset(segments, 4) == pytest.approx(0.5)
+    assert measure.segment_lock(codes, vin_of(64), 0.5, clocks=4) == 7
+    with pytest.raises(measure.MeasureError):
+        measure.settled_code([1, 2, 3], 4)
+
+
 def test_settled_code_needs_eight_clocks():
     with pytest.raises(measure.MeasureError):
         measure.settled_code([1, 2, 3])
@@ -214,3 +225,43 @@ def test_first_low_refuses_a_level_between_logic_levels_and_a_level_that_never_f
         measure.first_low([1.2, 0.6, 0.0], 1.2)
     with pytest.raises(measure.MeasureError):
         measure.first_low([1.2, 1.2], 1.2)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_code_differences_are_model_less_transistors():
+    differences, largest, mean = measure.code_differences([10, 12, 15, 20], [10, 11, 17, 20], [1, 2, 3])
+    assert differences == [1, -2, 0]
+    assert largest == 2
+    assert mean == pytest.approx(-1 / 3)
+
+
+def test_code_differences_keep_the_sign_in_both_orders():
+    _, largest, mean = measure.code_differences([11, 17], [12, 15], [0, 1])
+    _, swapped_largest, swapped_mean = measure.code_differences([12, 15], [11, 17], [0, 1])
+    assert largest == swapped_largest == 2
+    assert mean == pytest.approx(0.5) and swapped_mean == pytest.approx(-0.5)
+
+
+def test_code_differences_refuse_uneven_or_missing_clocks():
+    with pytest.raises(measure.MeasureError):
+        measure.code_differences([1, 2], [1, 2, 3], [0])
+    with pytest.raises(measure.MeasureError):
+        measure.code_differences([1, 2], [1, 2], [])
+    with pytest.raises(measure.MeasureError):
+        measure.code_differences([1, 2], [1, 2], [2])
+
+
+def test_events_after_lock_skip_the_lock_clock_and_before():
+    assert measure.events_after_lock([0, 0, 1, 1, 0, 1, 0, 1], 3) == 3
+    assert measure.events_after_lock([1, 1, 1, 0], 4) == 0
+    assert measure.events_after_lock([1, 1, 1, 0], None) == 0
+
+
+def test_events_after_lock_refuse_garbled_flags_and_locks():
+    with pytest.raises(measure.MeasureError):
+        measure.events_after_lock([0, 2, 1], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.events_after_lock([0, 1, 1], 4)
+    with pytest.raises(measure.MeasureError):
+        measure.events_after_lock([0, 1, 1], 0)

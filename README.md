@@ -65,8 +65,7 @@ Open items, each with its reason in `signoff/pending`. No row of the specificati
 ## Use
 
 ```
-make tran CORNER=ss     # search-and-ramp bench of the whole modulator at one corner
-make agree CORNER=ss    # the same ramp on transistors and in the model, clock by clock
+make tran CORNER=ss     # search-and-ramp bench on transistors, then the model on the same input
 make model-sndr         # the model's SNDR at ss; writes its spectrum
 make gds                # draws build/gds/quantizer.gds
 make lvs                # draws and extracts the quantizer (build/extracted/quantizer.spice)
@@ -90,21 +89,21 @@ model/ holds a real-number SystemVerilog model of the analog path around the unc
 
 | Module | Equation and parameters |
 |---|---|
-| feedback_dac | VRES = VCM + o_H + G_S (VIN - V_DAC(D)) + m r_old + I_leak t / C_H, set at each update and tracking VIN between them. V_DAC is VREFN plus the bits' unit counts times LSB. o_H is taken for the direction of the last code step, r_old is VRES - VCM just before the update, and a kT/C sample is added at each update |
+| feedback_dac | At each update VRES = VCM + o_H + G_S x + k_S x^2 - G_D (V_DAC(D) - VCM) + m r_old, with x = VIN - VCM at the update, and between updates VRES follows VIN with the tracking gain G_T, plus I_leak t / C_H. V_DAC is VREFN plus the bits' weights times LSB. o_H is taken for the direction of the last code step, r_old is VRES - VCM just before the update, and a kT/C sample is added at each update |
 | preamplifier | G_A (VRES - VCM) through two real poles, solved exactly for an input that moves linearly across each grid step, plus its output offset and a noise sample drawn at each SMP rise |
 | quantizer | Q counts the fifteen thresholds below the sample taken as SMP falls. Q and RDY follow 15 ns later, the specification's RDY limit |
 | clock_generator | SMP is CLK, EVT is captured at the rising edge, and an update strikes 5 ns later, within the 4.3 to 7 ns in which PHI2 rises |
 
 abeam/parameters.py takes every parameter from block runs that the model's benches make at their own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - the trim search of the whole modulator chooses the code and gives G_A there, and the pre-amplifier's output offset from the middle of its two steps;
-- a hold-node run (feedback_dac, pre-amplifier, bias and clock generator, the quantizer as its input capacitance) gives G_S from a 4 mV step of VIN, m and o_H for a step down and a step up to code 56, the leakage over 16 idle clocks and the hold capacitance from a 64-unit probe bank;
+- a hold-node run (feedback_dac, pre-amplifier, bias and clock generator, the quantizer as its input capacitance) makes 18 updates from 1.91 us. It gives m and o_H for a step down and a step up to code 56 with VIN at 0.5 V, G_D from a step from 56 to 40 with VIN held, the weights of bits 5 and 6 from the carries from 31 to 32 and from 63 to 64, and G_S and the bow k_S from a parabola fitted through the residues at codes 8, 32, 64 and 112 with VIN at their DAC levels. It then gives the leakage over 16 idle clocks, G_T from a 4 mV step of VIN while tracking, and the hold capacitance from a 64-unit probe bank. An update that follows a large move of VIN is repeated before it is read, because the first one leaves more of the move than m;
 - an AC run at the chosen code with the extracted quantizer as load gives the low-frequency gain, the group delay at 1 MHz and the -3 dB bandwidth, from which two real poles follow, and a .noise run in the same deck integrates the output noise up to 20 GHz and checks that the four rppd loads make noise;
-- the extracted quantizer alone converts four inputs, 0.25 LSB_q apart, about each of its thresholds to codes 1, 8, 9 and 15, and the thresholds between are spaced evenly on each side of code 8;
-- the DAC's bit weights are the unit counts on each bottom plate of feedback_dac in the netlist.
+- the extracted quantizer alone bisects its thresholds to codes 1, 4, 8, 9, 12 and 15 in one deck, five passes from half an LSB_q on each side of the ideal place, to 1/32 LSB_q. Each pass asks whether the code reached the threshold's upper code, so a wrong code cannot turn the search. The thresholds between lie on straight lines between the measured ones;
+- the other bits' weights are the unit counts on each bottom plate of feedback_dac in the netlist.
 
-The hold node's noise is kT/C of the measured hold capacitance, and the pre-amplifier's is its integrated output noise from .noise. Both are estimates, since ngspice has no periodic noise analysis, and the model adds them as seeded normal samples. The agree bench runs the model without noise, because the transient has none.
+The hold node's noise is kT/C of the measured hold capacitance, and the pre-amplifier's is its integrated output noise from .noise. Both are estimates, since ngspice has no periodic noise analysis, and the model adds them as seeded normal samples. The tran bench runs the model without noise, because the transient has none.
 
-The model bench takes a -1 dBFS tone at 98.9 kHz (81 cycles in 16384 clocks, after 64 clocks of search) and gives SNDR over 350 kHz from abeam/spectrum.py. The events bench takes a -3 dBFS tone at 299 kHz over 4096 clocks and divides the level crossings of the ideal input by the CNG events. The agree bench runs the transistors from the 0.15 V reset through the ramp, exactly as tran's last segment, and the noiseless model on the same VIN and RST_N. It compares their codes after every edge that ramp_error counts and prints beside the figure both offsets that ramp_error would remove. It also runs the model's idle sweep at its corner: twenty DC inputs over one LSB above code 64, 200 clocks each, with the corner's leakage, the refresh, and with and without noise.
+The model bench takes a -1 dBFS tone at 98.9 kHz (81 cycles in 16384 clocks, after 64 clocks of search) and gives SNDR over 350 kHz from abeam/spectrum.py. The events bench takes a -3 dBFS tone at 299 kHz over 4096 clocks and divides the level crossings of the ideal input by the CNG events. After its transistor run, the tran bench takes the model's parameters from block runs at its corner, reusing its own trim search, and runs the noiseless model on the same VIN and RST_N from the first clock edge. It compares the codes after every edge that ramp_error counts (code_diff_lsb, the specification's agreement row) and prints beside the largest difference the mean difference, the largest difference over the search clocks of the three DC segments, and both offsets that ramp_error would remove. It also runs the model's idle sweep at its corner: twenty DC inputs over one LSB above code 64, 200 clocks each, with the corner's leakage, the refresh, and with and without noise.
 
 ## Verification of the logic
 

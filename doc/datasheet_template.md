@@ -65,11 +65,15 @@ The ripple reaches the held residue through A1's gate-drain capacitance. The bia
 
 ## Agreement of the model
 
-The agree bench runs the transistors and the noiseless model from the 0.15 V reset through the ramp and compares their codes clock by clock on the clocks that ramp_error counts.
+After its transistor run, the tran bench takes the model's parameters from block runs at its corner and runs the noiseless model on the same VIN and RST_N. The codes are compared clock by clock on the clocks that ramp_error counts, and the search clocks of the three DC segments are compared and printed beside them.
 
 {{AGREE}}
 
-## Idle events
+## Still inputs
+
+A still input inside the range makes events where it sits near a decision threshold, because the quantizer has no hysteresis. On the transistors, tran counts the events after lock in each of its DC segments.
+
+{{STILL}}
 
 The model holds DC inputs at twenty points over one LSB above code 64, 200 clocks each, with the corner's hold-node leakage and the refresh. The first 20 clocks after each step are left out.
 
