@@ -15,6 +15,10 @@ RIPPLE = 0.02
 RIPPLE_FREQUENCY = 1e6
 RIPPLE_PERIODS = 3
 
+# reltol 5e-4 gave the same ripple as 1e-4 within 0.1 uV at ss_cold (0.7304 against 0.7303 mV) in
+# 0.58 of the CPU time.
+RELTOL = 5e-4
+
 
 def windows():
     """VIN step, trend window, start of the ripple and end of the run.
@@ -41,7 +45,7 @@ def main():
     ripple = f"sin(0 {RIPPLE} {RIPPLE_FREQUENCY:.6g} {ripple_start:.6g})"
     body = (ngspice.top_level(folder)
             + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, ripple)
-            + modulator.transient(stop, 0.5e-9) + modulator.run(["v(vin)", "v(xdut.vres)"])
+            + modulator.transient(stop, 0.5e-9) + modulator.run(["v(vin)", "v(xdut.vres)"], RELTOL)
             + f"meas tran vin_before avg v(vin) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
             + f"meas tran vin_after avg v(vin) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
             + "set wr_singlescale\nwrdata psr.txt v(xdut.vres)\n.endc\n")
