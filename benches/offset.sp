@@ -3,8 +3,6 @@ pre-amplifier and latch offset referred to VRES, with mismatch
 * The mismatch section marks the deck as statistical. Each corner's own model sections replace it.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 
-.param difference=0
-
 * The quantizer's top plates have no DC path; 100 TOhm on every node keeps the operating point solvable.
 .option rshunt=1e14
 
@@ -32,14 +30,14 @@ CQP vqp 0 290f $ quantizer input
 CQN vqn 0 290f $ quantizer input
 
 * LATCH
-* A second quantizer, with its own mismatch draw, converts a differential input set by the
-* parameter; the first decision's trip point is found by bisection over short transients.
+* A second quantizer, with its own mismatch draw, converts a differential input set by its
+* sources; the first decision's trip point is found by bisection over short transients.
 VCOMMON common 0 {vdd-0.25}
-VLATCH_P latch_p_source common {difference/2}
-VLATCH_N common latch_n_source {difference/2}
+VLATCH_P latch_p_source common 0
+VLATCH_N common latch_n_source 0
 RLATCH_P latch_p_source latch_p 1k
 RLATCH_N latch_n_source latch_n 1k
-VSMP smp_source 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
+VSMP smp_source 0 pwl(0 {vddd} 2n {vddd} 2.2n 0)
 RSMP smp_source smp 50
 XQUANT latch_p latch_n smp vrefp vrefn q3 q2 q1 q0 rdy vdda vddd 0 quantizer
 CQ3 q3 0 5f
@@ -50,7 +48,9 @@ CRDY rdy 0 5f
 
 .control
 * PRE-AMPLIFIER TRIP
-dc VRES 0.57 0.63 0.1m
+* The output is near linear over the window, so 1 mV steps, interpolated, read the trip point
+* and the gain as finer steps do.
+dc VRES 0.57 0.63 1m
 let output = v(vqp) - v(vqn)
 meas dc pre_trip when output=0 cross=1
 meas dc output_low find output at=0.595
@@ -69,12 +69,23 @@ set high = 0.016
 repeat 6
   let middle = ($low + $high) / 2
   set middle_value = "$&middle"
-  alterparam difference = $middle_value
-  reset
-  tran 0.1n 45n
-  meas tran decision find v(q3) at=44n
+  let half_difference = middle / 2
+  alter VLATCH_P = $&half_difference
+  alter VLATCH_N = $&half_difference
+  * Q3 is read 12 ns after sampling ends. A conversion that has not raised RDY 1 ns before
+  * then is run again and read 24 ns after, as a slow one always was.
+  tran 0.1n 15n
   let threshold = 0.5 * v(vddd)[0]
-  if decision > threshold
+  set threshold_value = "$&threshold"
+  let ready = 1
+  meas tran ready when v(rdy)=$threshold_value rise=1 td=2.2n > /dev/null
+  if ready < 13n
+    meas tran decision find v(q3) at=14n
+  else
+    tran 0.1n 27n
+    meas tran decision find v(q3) at=26n
+  end
+  if decision > $threshold_value
     set high = "$middle_value"
   else
     set low = "$middle_value"
