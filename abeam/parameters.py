@@ -302,6 +302,10 @@ THRESHOLDS = (1, 4, 8, 9, 12, 15)
 SPAN = 0.5
 PASSES = 5
 
+# The half-step midpoint charges from zero with a time constant near 30 ns, so the first four
+# conversions of each pass are left out.
+QUANTIZER_SETTLE = 200e-9
+
 
 def ideal_threshold(code):
     """Input in LSB_q at which the mid-tread quantizer steps from code - 1 to code."""
@@ -312,10 +316,10 @@ def quantizer_body(vddd):
     count = len(THRESHOLDS)
     half = design.LSB / 2
     # Half the difference on each side, held from 1 ns after a conversion's SMP rise to 1 ns
-    # before the next, the first input also through the first conversion.
+    # before the next, the first input also through the conversions of the settling time.
     points = [f"0 {{level{THRESHOLDS[0]}*{half:.8g}}}"]
     for index, code in enumerate(THRESHOLDS):
-        start = 52e-9 + 50e-9 * index
+        start = QUANTIZER_SETTLE + 52e-9 + 50e-9 * index
         points += [f"{_ns(start)} {{level{code}*{half:.8g}}}", f"{_ns(start + 49e-9)} {{level{code}*{half:.8g}}}"]
     # The interval's ends are control variables, since a vector made with let belongs to the plot of
     # one run and is gone in the next.
@@ -328,7 +332,7 @@ def quantizer_body(vddd):
                              f"alterparam level{code} = ${middle}\necho {middle} = ${middle}")
         bisection.append("reset\nrun")
         for index, code in enumerate(THRESHOLDS):
-            at = _ns(50e-9 * (index + 2) - 2e-9)
+            at = _ns(QUANTIZER_SETTLE + 50e-9 * (index + 2) - 2e-9)
             names = [f"bit{bit}_{code}_{number}" for bit in (3, 2, 1, 0)]
             # A failed meas keeps the value that it had, so each starts from an impossible level.
             bisection += [f"let {name} = -1\nmeas tran {name} find v(q{name[3]}) at={at}" for name in names]
@@ -357,7 +361,7 @@ CQ2 q2 0 5f
 CQ1 q1 0 5f
 CQ0 q0 0 5f
 CRDY rdy 0 5f
-.tran 1n {_ns(50e-9 * (count + 1) + 2e-9)} uic
+.tran 1n {_ns(QUANTIZER_SETTLE + 50e-9 * (count + 1) + 2e-9)} uic
 .control
 save v(q3) v(q2) v(q1) v(q0)
 {chr(10).join(bisection)}
