@@ -39,15 +39,15 @@ Mdrive_half_m bottom_half clear middle VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p a
 * STRONGARM LATCH
 * The tail limits the current, so the input pair integrates before the cross-coupled NMOS pair
 * regenerates and the pair's mismatch reaches the input reduced.
-Mtail source clock_latch VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ current-limited tail, widened from 1 um so that RDY meets 15 ns at ss with the drawn load on the outputs
+Mtail source clock_latch VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ current-limited tail, 4 um so that a balanced decision at ss leaves RDY within 15 ns, where 6 um would add latch offset
 Minput_p fall_p top_p source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
 Minput_n fall_n top_n source VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2, 2.3 mV offset sigma from the pair
 Minput_dummy_p source VSS source VSS sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ end dummy of the drawn pair, as wide as one half
 Minput_dummy_n source VSS source VSS sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ end dummy of the drawn pair, as wide as one half
-Mcross_np out_p out_n fall_p VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 um2, second offset term after the inputs
-Mcross_nn out_n out_p fall_n VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 um2, second offset term after the inputs
-Mcross_pp out_p out_n VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ enters late, 0.02 of its gate shift reaches the input
-Mcross_pn out_n out_p VDDA VDDA sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as Mcross_pp
+Mcross_np out_p out_n fall_p VSS sg13_lv_nmos w=3.3u l=0.3u as=1.122p ad=1.122p ps=7.28u pd=7.28u $ keeps 1 um2 of gate for the offset, and the short channel regenerates a balanced latch faster
+Mcross_nn out_n out_p fall_n VSS sg13_lv_nmos w=3.3u l=0.3u as=1.122p ad=1.122p ps=7.28u pd=7.28u $ same as Mcross_np
+Mcross_pp out_p out_n VDDA VDDA sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um takes RDY beside a threshold at ss from 18.1 to 16.5 ns, and 0.02 of its gate shift reaches the input
+Mcross_pn out_n out_p VDDA VDDA sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as Mcross_pp
 Mreset_p fall_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 Mreset_n fall_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 Mreset_out_p out_p clock_latch VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ recharges the output, its inverter and the drawn wire within the logic loop
@@ -69,12 +69,14 @@ Mconvert_p convert clear VDDD VDDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.91
 Mconvert_n convert clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 35 fF of wire across the precharge devices
 
 * LATCH STATE
-* Both latch outputs rise a little together before they split; the NOR threshold sits
-* above that common rise.
+* A slow decision leaves both latch outputs near 0.45 V and both rise nodes near 0.85 V. The
+* pull-downs of idle and of every bit node therefore end on the other side's rise node rather
+* than on VSS, so they conduct only once one rise node leads the other by an NMOS threshold, and
+* the latch keeps its clock until it has resolved.
 Midle_p1 idle_stack rise_p VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ series pair, raises idle quickly after the latch resets
 Midle_p2 idle rise_n idle_stack VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ series pair, raises idle quickly after the latch resets
-Midle_np idle rise_p VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 15 fF of wire into the clock stacks
-Midle_nn idle rise_n VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 15 fF of wire into the clock stacks
+Midle_np idle rise_p rise_n VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 15 fF of wire into the clock stacks, with the losing rise node as its ground
+Midle_nn idle rise_n rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ same as Midle_np
 Mdecided_p decided idle VDDD VDDD sg13_lv_pmos w=4.05u l=0.13u as=1.377p ad=1.377p ps=8.78u pd=8.78u $ about 30 fF of wire to the arming stacks and the load logic
 Mdecided_n decided idle VSS VSS sg13_lv_nmos w=4.05u l=0.13u as=1.377p ad=1.377p ps=8.78u pd=8.78u $ fast fall opens the arming window before the clock refires
 
@@ -85,7 +87,7 @@ Mclock_b_pc clock_latch_b convert VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836
 Mclock_b_pi clock_stack_p idle VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire on clock_latch_b
 Mclock_b_pa clock_latch_b armed0 clock_stack_p VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ about 25 fF of wire on clock_latch_b
 Mclock_b_nc clock_latch_b convert clock_stack_n VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 25 fF of wire on clock_latch_b
-Mclock_b_ni clock_stack_n idle VSS VSS sg13_lv_nmos w=1.35u l=0.4u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ slow, leaves time to arm the next bit
+Mclock_b_ni clock_stack_n idle VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ the next bit is armed two gates after idle rises, long before the latch decides, so no extra delay
 Mclock_b_na clock_stack_n armed0 VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 25 fF of wire on clock_latch_b
 Mclock_p clock_latch clock_latch_b VDDD VDDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ latch tail, reset gates and about 40 fF of wire
 Mclock_n clock_latch clock_latch_b VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ latch tail, reset gates and about 40 fF of wire
@@ -96,11 +98,11 @@ Mclock_n clock_latch clock_latch_b VSS VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad
 Mbit3_p_pre bit3_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
 Mbit3_p_keep bit3_p_b bit3_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
 Mbit3_p_rise bit3_p_b rise_p bit3_p_stack VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
-Mbit3_p_lock bit3_p_stack bit3_n_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit3_p_lock bit3_p_stack bit3_n_b rise_n VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit3_n_pre bit3_n_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
 Mbit3_n_keep bit3_n_b bit3_p_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
 Mbit3_n_rise bit3_n_b rise_n bit3_n_stack VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
-Mbit3_n_lock bit3_n_stack bit3_p_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit3_n_lock bit3_n_stack bit3_p_b rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * BIT 2
 * A bit is armed while the latch clock is low and the latch is idle again after the
@@ -114,12 +116,12 @@ Mbit2_p_pre bit2_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad
 Mbit2_p_keep bit2_p_b bit2_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
 Mbit2_p_rise bit2_p_b rise_p bit2_p_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit2_p_arm bit2_p_stack1 armed2 bit2_p_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_p_lock bit2_p_stack2 bit2_n_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_p_lock bit2_p_stack2 bit2_n_b rise_n VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit2_n_pre bit2_n_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
 Mbit2_n_keep bit2_n_b bit2_p_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
 Mbit2_n_rise bit2_n_b rise_n bit2_n_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit2_n_arm bit2_n_stack1 armed2 bit2_n_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
-Mbit2_n_lock bit2_n_stack2 bit2_p_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit2_n_lock bit2_n_stack2 bit2_p_b rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * BIT 1
 Marm1_p arm1_stack1 bit2_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
@@ -131,12 +133,12 @@ Mbit1_p_pre bit1_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad
 Mbit1_p_keep bit1_p_b bit1_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
 Mbit1_p_rise bit1_p_b rise_p bit1_p_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit1_p_arm bit1_p_stack1 armed1 bit1_p_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_p_lock bit1_p_stack2 bit1_n_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_p_lock bit1_p_stack2 bit1_n_b rise_n VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit1_n_pre bit1_n_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
 Mbit1_n_keep bit1_n_b bit1_p_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
 Mbit1_n_rise bit1_n_b rise_n bit1_n_stack1 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 Mbit1_n_arm bit1_n_stack1 armed1 bit1_n_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
-Mbit1_n_lock bit1_n_stack2 bit1_p_b VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
+Mbit1_n_lock bit1_n_stack2 bit1_p_b rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * LSB
 * The last decision stays in the latch; armed0 only marks that it has come.
@@ -191,7 +193,7 @@ Mready_b_pr ready_b RDY ready_b_up VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad
 Mready_b_nl ready_b load VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 20 fF of wire and the output gate
 Mready_b_ns ready_b SMP ready_b_down VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire and the output gate
 Mready_b_nr ready_b_down RDY VSS VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ about 20 fF of wire and the output gate
-Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ slow rise, RDY after the Q outputs at ff
+Mready_p RDY ready_b VDDD VDDD sg13_lv_pmos w=2.7u l=0.3u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ slow rise, RDY 0.16 ns after the Q outputs at ff
 Mready_n RDY ready_b VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ about 20 fF of wire and the output gate
 
 .ends quantizer

@@ -58,6 +58,8 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 
 **The tran bench spent its time on 10 ps steps through every edge, and a looser chgtol stopped ngspice.** A clock took about 650 time points, 420 of them in the 8 ns of the conversion and 250 about the rising clock edge, with about five Newton iterations each when rejected steps are counted. ngspice holds the truncation error of a charge below chgtol to reltol times chgtol, 1e-18 C at reltol 1e-4, and most charges of the logic, the latch and the switch gates are that small. chgtol = 5e-14 took 34 % fewer iterations at tt, 38 % at ss_cold and 33 % at ff on the short deck, with the same codes and VRES within 52, 36 and 49 uV of the reference, and in the tran bench at tt the 111 codes, CNG and SEARCH stayed the same while the CPU time fell from 2051 to 1338 s, both runs side by side on one machine. In the sign-off run of commit df2bd5a, though, it stopped ngspice with a timestep too small in tran at ss (at 2.19 us) and in agree at ss_cold (at 3.64 us), and the other six runs gave 1282 to 1321 s for tran and 984 to 1090 s for agree. A repeat of such a run at the default chgtol (commit 0dbe664) gave its figures, but signoff voids a run whose command names an ngspice error, and it should, so that was dropped too. Not adopted: tran and agree run at the default chgtol.
 
+**reltol 1e-3 stopped the modulator with a timestep too small.** The tran bench at tt, with the configuration's reltol of 1e-4 replaced by 1e-3 for its transient alone, stopped at 6.59 us, in a conversion on the ramp, after 259 time points per clock against about 650. With xtrtol 1 instead of 3 it finished at tt and ss_cold in 1295 and 1323 CPU s with 419 points per clock. Fix: reltol 5e-4 with xtrtol 3 for the modulator's transient, 355 points per clock. At tt and ss_cold it gave the same code after each of the 111 edges as 1e-4 in 1163 and 1192 CPU s, against 1985 and 2043 s (tran at each setting on the tree of commit a512850 under `signoff sim`, with the trim search at the same setting and the same trim code). The trim search and every other deck keep 1e-4.
+
 ## Pre-amplifier and bias
 
 **The bias current followed VDDA by 6 % per 100 mV.** DIBL of the degenerated core NMOS caused it. Fix: an NMOS cascode on that device, biased from a long narrow diode, which gives 0.7 % per 100 mV.
@@ -118,6 +120,20 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 
 **A failed layout script left a stale GDS.** `klayout -zz -r` returns 0 on SystemExit. Fix: the script raises RuntimeError, which exits with 1.
 
+## Decisions near a threshold
+
+**Gross codes when the latch decided slowly.** An input within a few microvolts of a threshold balances the StrongARM latch. At ss both outputs hung near 0.45 V and both rise nodes reached 0.85 V, which the idle NOR and the bit stacks took for a decision. The latch clock fell before the latch had resolved, both MSB bit nodes were pulled to about 0.5 V, and the later bits were armed from there. A sweep in 10 uV steps across the 7|8 threshold of the clocked rdy deck at ss, on the extracted netlist of the layout at commit a512850, gave code 3 at -0.406 LSB_q between runs of 7 and 8 (plain ngspice), and a first version of the rdy bench's bisection gave codes 3 and 11 on the two sides of that threshold. Fix: the pull-downs of idle and of the six bit nodes end on the other side's rise node instead of VSS. They conduct only once one rise node leads the other by an NMOS threshold, so the latch keeps its clock until it has resolved and a slow decision comes late with one of the two codes beside the threshold. The rdy bench now bisects the thresholds 7|8, 11|12, 5|6 and 8|9 to under 1 uV, and all 192 conversions of the bisections gave such a code at the four corners (rdy bench, signoff run of the quantizer configuration).
+
+**Moving the pull-downs slowed every decision.** The losing rise node lifts by 0.2 to 0.3 V while both outputs fall together, which weakens the set. On a hand-edited copy of the extracted netlist at ss, RDY at code 8 grew from 13.8 to 15.2 ns. Fix: idle's pull-downs widened from 1.35 to 2.7 um, the clock's idle device shortened from 0.4 to 0.13 um, since arming needs no such delay, and RDY's output PMOS shortened from 0.5 to 0.3 um, which still leaves RDY 0.16 ns after Q at ff. The bin centres now take 8.9, 14.5, 12.2 and 5.7 ns at tt, ss, ss_cold and ff, against 8.5, 14.0, 11.5 and 5.4 ns before (the rdy decks of the signoff run, rerun in plain ngspice to print them apart).
+
+**A balanced latch still needs 2 to 3 ns more at ss.** Near a threshold the two outputs part with a time constant of about 0.33 ns at ss, so an input within 1 uV of a threshold reaches RDY 2 to 3 ns after one at a bin centre. Widening the cross-coupled PMOS pair from 1 to 4 um took the 7|8 threshold at ss from 18.1 to 16.5 ns (rdy deck in plain ngspice on the extracted netlist). The worst RDY at ss was then 17.6 ns against the row's 15 ns, with 10.2 ns at tt, 14.1 ns at ss_cold and 6.4 ns at ff (rdy bench, signoff run of the quantizer configuration).
+
+**A forced decision moved the threshold.** An NMOS stack on out_p, gated by both rise nodes, was to push a balanced latch to one side. Both rise nodes reach 0.2 to 0.3 V in every normal decision at ss and 85 C, the stack leaked there, and all inputs within 2 mV below the 7|8 threshold came out as 8. With a skewed NAND of the rise nodes driving the push instead, the codes were right but RDY beside the threshold fell only from 17.4 to 16.7 ns. Neither was kept.
+
+**A stronger latch regenerates a balanced decision in time.** Hand runs bisected the 5|6 threshold at ss to under 1 uV on copies of the extracted netlist with their sizes edited, sampling for 24 ns with the divider's midpoint preset. In that deck the drawn latch read 16.8 ns. A tail of 4 um instead of 2 um gave 15.0 ns and one of 6 um 14.7 ns. With the 6 um tail, cross-coupled PMOS of 8 um gave 14.5 ns, and rise inverters of half the width gave 15.9 ns, since they charge the 35 to 45 fF of the rise nodes more slowly. Shortening the cross-coupled NMOS pair from 0.5 to 0.3 um at 2 um gave 13.3 ns, but the latch offset of sample 4 of the offset bench grew from 5.2 to 7.1 mV. A pair of 3.3 um by 0.3 um, which keeps its 1 um2 of gate, gave 12.6 ns with the 6 um tail and 13.3 ns with the 4 um tail. Drawn with the 6 um tail, the quantizer read 13.1 ns at ss, 7.9 ns at tt and 5.1 ns at ff beside a threshold (rdy bench, signoff run of the quantizer configuration), and ss_cold gave no value because four of its runs found no operating point in the version of the bench used then. But the offset bench at tt read 2.29 mV sigma at VRES and 6.27 mV at the latch. The extracted netlist orders its devices anew with every layout, so those 30 samples drew other mismatch than the run that read 2.00 mV. On sample 6 of the new draws the old sizes give a latch offset of -10.4 mV, the 6 um tail with the 3.3 um pair -11.7 mV, the 4 um tail with the 3.3 um pair -10.4 mV and the 6 um tail with the old pair -14.8 mV (offset deck in plain ngspice). Fix: a tail of 4 um and the cross-coupled NMOS pair of 3.3 um by 0.3 um. The signoff run of the quantizer configuration then reads RDY beside a threshold of 8.1 ns at tt, 13.3 ns at ss, 11.7 ns at ss_cold and 5.2 ns at ff, every conversion of the bisections gives one of the two codes beside its threshold, and no bin-centre code is off. The bin centres alone take 7.3, 11.8, 10.4 and 4.7 ns (the rdy decks of that run, rerun in plain ngspice to print them apart). The offset bench at tt reads 1.87 mV sigma at VRES and 5.13 mV at the latch over 30 samples, again on draws of their own. A forced decision after a time-out was not needed and was not built.
+
+**Timestep too small in a balanced decision.** The bisection runs first allowed 5 ns steps through their 100 ns of sampling. A balanced latch then moved slowly enough for 0.45 ns steps, and the step that met its regeneration stopped ngspice at ss with a timestep too small on vrefp. Where it did not stop, the long steps shortened the apparent wait (RDY 15.6 instead of 16.4 to 16.5 ns at 11|12). Fix: steps of at most 0.2 ns in those runs, about 2 s more per conversion.
+
 ## Clock generator and logic
 
 **The cosim wrapper declared 15 output bits for 14 signals.** The padded top bit shifted every output by one node, so SEARCH read 0. Fix: `out[13:0]`.
@@ -151,3 +167,5 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 **Icarus refused arrays as subroutine ports and inout function arguments.** The first model passed the PWL tables to one interpolation function and drew its noise from a function with an inout seed. Fix: one function per table, and the normal draw is a task.
 
 **The quantizer's thresholds are not an even grid.** The extracted quantizer alone puts the thresholds to codes 1, 8, 9 and 15 at -7.25, -0.5, +0.75 and +6.75 LSB_q at tt (the first model run, before commit 4b8e125), so code 8 is 1.25 LSB wide. A model with alpha and one offset would miss this by up to 0.25 LSB. Fix: the model takes the four measured thresholds and spaces the others evenly on each side of code 8.
+
+**The model held one gain and one offset over the whole range.** It took G_S from a 4 mV step of VIN while the hold node tracks and applied it to VIN and to the DAC level at every update, with o_H taken at code 56, and it spaced the quantizer's thresholds between four that were measured to 0.25 LSB_q. The hold run at ss gives 0.2514 for VIN while tracking, 0.2447 for VIN through an update and 0.2455 for the DAC, the residue along the range bows by -2.6 mV/V² about VCM, and bit 6 weighs 64.13 units through the carry from 63 to 64. With VIN at the DAC level the residue reads -0.8 mV at codes 8 and 32, -1.0 mV at 64 and -1.7 mV at 112, and the thresholds beside code 8 lie at -0.39 and +0.67 LSB_q where the model held -0.5 and +0.75. On the agree bench at ss the model's codes stood one LSB above the transistors' on five ramp clocks above code 85, a mean difference of +0.086 LSB. Fix: the model carries G_S with its bow, G_D and the tracking gain G_T apart, the measured weights of bits 5 and 6, and six thresholds bisected to 1/32 LSB_q on the extracted quantizer (abeam/parameters.py). The agree bench then reads one LSB on three ramp clocks and a mean difference of +0.052 LSB at ss and at ss_cold, and none at tt and ff. G_S and G_D stand 2.3 to 3.7 % below G_T at ss and ss_cold but within 0.3 % of it at tt and ff, and the trim search's loop gain rests on G_T, so the loop gain through the DAC is that much lower at the slow corners than the gain bench prints. The bow is second-order distortion of the input path: with it the model bench reads 50.6 dB at ss, and the same parameters with k_S at zero give 56.5 dB.
