@@ -41,6 +41,10 @@ SOURCES = {
 }
 
 
+# Rows whose source differs from their bench's.
+ROW_SOURCES = {"model_agreement": "model against transistors, extracted quantizer"}
+
+
 class DatasheetError(RuntimeError):
     """The run lacks a figure or a file that the datasheet needs."""
 
@@ -131,7 +135,7 @@ def rows_table(rows, values):
         if row.get("samples"):
             kind += f"{row['samples']} samples, {row.get('statistic', 'every sample')}, "
         lines.append(f"| {name} | {limit(row)} | " + " | ".join(cell(values[name], corner) for corner in CORNERS)
-                     + f" | {kind}{SOURCES.get(bench, bench)} |")
+                     + f" | {kind}{ROW_SOURCES.get(name, SOURCES.get(bench, bench))} |")
     return "\n".join(lines)
 
 
@@ -221,6 +225,20 @@ def plot_ripple(run, target, name):
 
 
 # DOCUMENT
+def quantizer_table(run):
+    """RDY and code errors of the quantizer's own configuration, whose rdy bench adds the bisections."""
+    quantizer = run.parent / "quantizer"
+    values = read_values(quantizer)
+    lines = ["| Quantizer alone, bin centres and inputs within 1 uV of four thresholds | " + " | ".join(CORNERS) + " |",
+             "|---" * (len(CORNERS) + 1) + "|"]
+    for name, label in (("rdy_delay", "RDY after the end of sampling, worst (ns), limit 15"),
+                        ("quantizer_codes", "conversions off their code or off the two codes beside a threshold")):
+        if name not in values:
+            raise DatasheetError(f"{quantizer} holds no figure of row {name}")
+        lines.append(f"| {label} | " + " | ".join(cell(values[name], corner) for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def main(run, out):
     run, out = pathlib.Path(run), pathlib.Path(out)
     name = run_name(run)
@@ -235,6 +253,7 @@ def main(run, out):
     fields = {
         "RUN": name,
         "ROWS": rows_table(rows, values),
+        "QUANTIZER": quantizer_table(run),
         "IDLE": corner_table(run, "tran", [
             ("idle_event_rate", "events per clock, with noise", 1),
             ("idle_levels_with_events", "levels of 20 with any event, with noise", 1),

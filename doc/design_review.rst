@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, and rows 28 to 30 from the work that answered them.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - Model agreement over the search clocks cannot hold near a search threshold.
      - medium
      - The agreement row counts the clocks that ramp_error counts; the search clocks' difference is printed beside it. In the sign-off run of c831581 the search clocks differ by 0 LSB at every corner, and the counted clocks by 0 / 1 / 1 / 0 LSB (tt / ss / ss_cold / ff).
-     - agree bench at every corner (code_diff_lsb, search_diff_lsb)
+     - tran at every corner (code_diff_lsb, search_diff_lsb)
    * - 7
      - CI time was budgeted for tran alone.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - A code resting at 0 or 127, or on a static input, is never refreshed, so hold-node leakage opens a dead zone of tens of LSB after milliseconds.
      - high
      - conversion_control forces an update (EVT high, CNG low, D unchanged) after 16 clocks without one (row R3).
-     - RTL bench cases at codes 0, 93 and 127 with the exact interval; leakage bench; the model's idle sweep in agree at every corner (idle_event_rate, 0.023 to 0.136 events per clock with noise in the sign-off run of c831581)
+     - RTL bench cases at codes 0, 93 and 127 with the exact interval; leakage bench; the model's idle sweep, in agree until the sign-off run of c831581 (0.023 to 0.136 events per clock with noise) and in tran since, at every corner (idle_event_rate)
    * - 13
      - The ripple bench measured only half of the residue's movement, since an update at the ripple's trough leaves the coupling of the full swing.
      - medium
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - The model formed VRES without the hold node's static offset, but the agreement row compares raw codes.
      - medium
      - The model's hold-node run fits o_H after a step down and a step up at each corner (-0.49 and -0.53 mV at ss), and the model carries it with the pre-amplifier's output offset and the extracted quantizer's measured thresholds. In the sign-off run of c831581 the agree bench prints the offsets that ramp_error removes: transistors -0.40 / -0.49 / -0.50 / -0.40 LSB and model -0.40 / -0.40 / -0.40 / -0.40 LSB (tt / ss / ss_cold / ff).
-     - agree at every corner (code_diff_lsb with transistor_ramp_offset_lsb and model_ramp_offset_lsb)
+     - tran at every corner (code_diff_lsb with transistor_ramp_offset_lsb and model_ramp_offset_lsb)
    * - R6
      - LVS fails if the layout adds dummy units and dummy fingers that cells/quantizer.sp lacks.
      - medium
@@ -166,19 +166,54 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - The model's first comparison at tt read 4 LSB on the ramp and 32 in the search, because the model's record k was the transistors' edge k - 1.
      - medium
      - Both code lists are indexed by the edge, and the same run then reads 0 on every clock.
-     - agree at every corner
+     - tran at every corner
    * - 25
      - The extracted quantizer's thresholds are not an even grid: in the model's quantizer run at tt while the model was built (tree of commit 4b8e125) the thresholds to codes 1, 8, 9 and 15 lie at -7.25, -0.5, +0.75 and +6.75 LSB_q, so code 8 is 1.25 LSB wide, and a model with alpha and one offset misses by up to 0.25 LSB.
      - medium
      - The model takes the four measured thresholds, each within 0.125 LSB_q, and spaces the others evenly on each side of code 8.
-     - the model's quantizer run at every corner; agree
+     - the model's quantizer run at every corner; tran
    * - 26
      - At ss and ss_cold the transistors' codes sit one LSB below the model's for five or six clocks before the top of the ramp, where every input lies 0.1 LSB from a threshold. The transistors' ramp offset is 0.09 and 0.10 LSB lower than the model's (sign-off run of c831581).
      - low
-     - None. The agreement holds at 1 LSB, the row's limit. The threshold probes resolve 0.125 LSB_q, and the difference is of that order.
-     - agree at ss and ss_cold
+     - The agreement held at 1 LSB, the row's limit, while the threshold probes resolved 0.125 LSB_q. The thresholds are now bisected to 1/32 LSB_q and the model carries the input path's and the DAC's gains apart (row S7).
+     - tran at ss and ss_cold
    * - 27
      - chgtol = 5e-14, which cut tran by a third with the same codes at tt, stopped ngspice with a timestep too small in tran at ss and in agree at ss_cold in the sign-off runs of df2bd5a and 0dbe664.
      - high
-     - Dropped. tran and agree run at the default chgtol, as in every earlier sign-off run.
-     - tran and agree at every corner in CI
+     - Dropped. tran runs at the default chgtol, as in every earlier sign-off run.
+     - tran at every corner in CI
+   * - S1
+     - The drawn quantizer gave gross codes near a threshold. At ss, extracted, a sweep in 10 uV steps across the threshold 7|8 gave code 3 between runs of 7 and 8, because both latch outputs hung near 0.45 V, both rise nodes reached 0.85 V, and the idle detect and the bit stacks took that as a decision.
+     - high
+     - The pull-downs of idle and of the six bit nodes end on the other side's rise node, so they conduct only once one side leads by an NMOS threshold, and a slow decision comes late with a code beside the threshold. The latch's tail went from 2 to 4 um and its cross-coupled NMOS pair from 2 by 0.5 um to 3.3 by 0.3 um, so a balanced latch regenerates in time. In the quantizer's configuration of the sign-off run of commit 427c434 every bisection conversion gives a code beside its threshold and RDY is at most 8.2 / 13.3 / 11.7 / 5.2 ns (tt / ss / ss_cold / ff) against 15 ns. The offset row reads 1.87 mV sigma at VRES in the same run, with 5.13 mV at the latch.
+     - rdy in signoff/quantizer.toml at every corner, extracted: the bin centres and the thresholds 7|8, 11|12, 5|6 and 8|9 bisected to under 1 uV, both sides (rdy_delay, quantizer_codes); offset at tt
+   * - S2
+     - The sign-off took 317 to 341 CPU minutes, 70 % of it in tran and in agree, which repeated tran's ramp on transistors, so a 2-core machine could not finish it in 120 minutes.
+     - high
+     - The agreement row reads tran's own run and agree is gone. The modulator's transient, the trim search and psr run at reltol 5e-4, which gave the same code after all 111 edges of tran at tt and ss_cold and the same ripple within 0.1 uV (reltol 1e-3 stopped tran with a timestep too small, doc/failures.md). DC segments end four clocks after lock, the offset deck is shorter, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration. The sign-off run of commit 427c434 took 212 CPU minutes and 38.1 minutes of wall time on 8 cores, against 317 before and the 180 aimed at, and is listed as cpu_budget in signoff/pending.
+     - /usr/bin/time of .ci/run on a clean clone; cpu_seconds of tran and psr at every corner
+   * - S3
+     - A still input makes events. The model's idle sweep gave 0.02 to 0.14 events per clock with noise, and one level in twenty made an event on every clock without noise at ss_cold.
+     - high
+     - None yet. The quiet mode is a later part. tran now prints the events after lock of each DC segment on the transistors and the model's idle rates with and without noise at every corner, which gate nothing. In the sign-off run of commit 427c434 no DC segment made an event after lock at any corner, and the model made 0.080 / 0.190 / 0.104 / 0.064 events per clock with noise and 0 / 0.050 / 0 / 0 without (tt / ss / ss_cold / ff); at ss one level in twenty made an event on every clock without noise.
+     - tran at every corner (events_after_lock_060, _105, _015, idle_event_rate, idle_event_rate_noiseless)
+   * - S7
+     - The model held one gain and one offset over the whole range and thresholds measured to 0.25 LSB_q, so the transistors read one LSB lower than the model on many clocks above mid-scale.
+     - medium
+     - The model carries G_S with its bow k_S, G_D and the tracking gain G_T apart, the measured weights of bits 5 and 6, and six thresholds bisected to 1/32 LSB_q on the extracted quantizer. In the sign-off run of commit 427c434 code_diff_lsb is 0 / 1 / 1 / 0 and the mean difference 0 / +0.057 / -0.037 / 0 LSB (tt / ss / ss_cold / ff).
+     - tran at every corner (code_diff_lsb, mean_diff_lsb, search_diff_lsb)
+   * - 28
+     - With the bow k_S in the model, SNDR at ss fell from 55.0 to 50.8 dB (sign-off run of commit 427c434), under the 52 dB stretch. The same parameters with k_S at zero gave 56.5 dB.
+     - medium
+     - None yet. Whether the transistors bow as much is checked by tran only up to code 102 of the ramp and at the three DC segments. Listed as sndr_stretch in signoff/pending.
+     - model at ss (sndr_db); tran (mean_diff_lsb)
+   * - 29
+     - Through an update the hold node's gain is 2.3 to 3.7 % below its tracking gain at ss and ss_cold, while the trim search measures the tracking gain, so the loop gain through an update is about 0.975 at ss and 0.957 at ss_cold.
+     - medium
+     - None yet. It belongs to the work on the loop gain over temperature. Listed as update_loop_gain in signoff/pending.
+     - the model's hold-node run (input_gain against hold_gain)
+   * - 30
+     - The rdy bench's bisections start each run from zero, and the half-step midpoint charges with a time constant near 30 ns, so at ss it sits at 0.570 V of 0.600 V when sampling ends. The thresholds that it bisects lie 0.01 to 0.03 LSB_q from the settled ones.
+     - low
+     - None in the rdy bench, which asks for codes and RDY beside whatever threshold the latch sees. The model's threshold run leaves out the conversions of its first 200 ns.
+     - rdy in the quantizer's configuration; the model's quantizer run

@@ -14,53 +14,61 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit c831581, 2026-12-21; later commits change documents and the wording of one pending row only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit 427c434, 2026-12-21; later commits change documents only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Lock from reset (worst of 0.6, 1.05, 0.15 V) | 16 clocks | 9 | 9 | 9 | 9 | transistors | tran |
-| Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.88 | 0.86 | 0.04 | transistors | tran |
+| Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.87 | 0.99 | 0.05 | transistors | tran |
 | Static offset that ramp_error removes | 1.5 LSB (design budget) | -0.33 | -0.67 | -0.33 | -0.33 | transistors | tran |
 | Code and events with VIN at 1.12 V, above full scale | 127, 0 events | 127, 0 | 127, 0 | 127, 0 | 127, 0 | transistors | tran |
-| Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 146 uW | 138 uW | 87 uW | 147 uW | transistors | tran |
-| SNDR, -1 dBFS tone at 98.9 kHz, 350 kHz band | 48 dB at ss (stretch 52) | - | 55.0 dB | - | - | model | model |
-| Model against transistors on the counted ramp clocks | 1 LSB | 0 | 1 | 1 | 0 | model, transistors | agree |
-| Event reduction, -3 dBFS tone at 299 kHz | 2.5 at tt (stretch) | 2.91 | - | - | - | model | events |
+| Events after lock in the three DC segments | none set | 0 | 0 | 0 | 0 | transistors | tran |
+| Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 150 uW | 141 uW | 90 uW | 153 uW | transistors | tran |
+| SNDR, -1 dBFS tone at 98.9 kHz, 350 kHz band | 48 dB at ss (stretch 52) | - | 50.8 dB | - | - | model | model |
+| Model against transistors on the counted ramp clocks, largest | 1 LSB | 0 | 1 | 1 | 0 | model, transistors | tran |
+| Model against transistors, mean difference | none set | 0 | +0.057 | -0.037 | 0 | model, transistors | tran |
+| Idle events per clock, DC inputs over one LSB, with and without noise | none set | 0.080, 0 | 0.190, 0.050 | 0.104, 0 | 0.064, 0 | model | tran |
+| Event reduction, -3 dBFS tone at 299 kHz | 2.5 at tt (stretch) | 2.88 | - | - | - | model | events |
 | Supply ripple, peak-to-peak of the held residue at the input | 1 mV | 0.85 mV | 0.79 mV | 0.73 mV | 0.89 mV | transistors | psr |
 | Pre-amplifier gain at the chosen code | 3.6 to 4.4 | 3.85 | 3.97 | 3.85 | 4.10 | schematic, extracted quantizer as load | gain |
 | Chosen trim code | none | 1 | 3 | 2 | 1 | schematic | gain |
-| Loop gain G_S G_A / alpha at that code | within 4 % of 1 | 0.976 | 0.998 | 0.991 | 1.024 | schematic | gain |
-| RDY after the end of sampling | 15 ns | 8.5 ns | 14.0 ns | 11.5 ns | 5.4 ns | extracted | rdy (both configurations) |
-| Quantizer codes off ideal, -8 to +8 LSB | 0 | 0 | 0 | 0 | 0 | extracted | rdy |
-| Hold-node memory m, worse step direction | 1.5 % (design budget) | -0.19 % | +0.23 % | -0.58 % | +0.49 % | schematic | memory |
+| Loop gain G_T G_A / alpha at that code | within 4 % of 1 | 0.975 | 0.998 | 0.991 | 1.023 | schematic | gain |
+| RDY after the end of sampling, bin centres and inputs within 1 uV of four thresholds | 15 ns | 8.2 ns | 13.3 ns | 11.7 ns | 5.2 ns | extracted | rdy (quantizer) |
+| RDY after the end of sampling, bin centres | 15 ns | 7.3 ns | 11.8 ns | 10.4 ns | 4.7 ns | extracted | rdy (modulator) |
+| Quantizer codes off ideal, or off the two codes beside a threshold | 0 | 0 | 0 | 0 | 0 | extracted | rdy (both) |
+| Hold-node memory m, worse step direction | 1.5 % (design budget) | -0.16 % | +0.37 % | -0.54 % | +0.55 % | schematic | memory |
 | Hold-node drift over the 16-clock refresh interval | 0.1 LSB (design budget) | 0.006 | 0.003 | 0.005 | 0.015 | schematic | leakage |
 | Bias settling after a 10 ns / 100 us VDDA ramp | 5 us | 1.09 / 0 us | 1.10 / 0 us | 1.19 / 0 us | 1.09 / 0 us | schematic | startup |
-| Offset at VRES, pre-amplifier and latch, 30 samples at tt | 2.5 mV sigma | 1.98 mV | - | - | - | schematic, extracted latch, mismatch | offset |
+| Offset at VRES, pre-amplifier and latch, 30 samples at tt | 2.5 mV sigma | 1.87 mV | - | - | - | schematic, extracted latch, mismatch | offset |
 | DAC step from code 63 to 64 less 1 LSB, 10 samples at tt | 0.5 LSB (design budget) | -0.13 to +0.14 | - | - | - | schematic, mismatch | carry |
 | Memory with mismatch, 10 samples at tt | 1.5 % (design budget) | -0.71 to -0.11 % | - | - | - | schematic, mismatch | carry |
 | Logic bench failures, unknown outputs after reset, restart errors | 0 | 0, 0, 0 | - | - | - | RTL in the model, RTL | logic, reset |
 | Routed logic: worst slack over slow and fast with 5 % derate, violations | 0 ns, 0 | 0.123 ns, 0 | - | - | - | routed logic | flow |
 
-Three planted faults were caught in the same run: a start-up pull-down wired to VBN (bias_startup), bit 5 of the feedback DAC built of 16 units instead of 32 (sndr, 23.5 dB against 48, since the model reads the unit counts from the netlist) and the step clipped at 4 instead of 5 (logic_bench). The quantizer's configuration catches the fourth, a missing via on the N array's bottom plates, by LVS.
+Three planted faults were caught in the same run: a start-up pull-down wired to VBN (bias_startup), bit 5 of the feedback DAC built of 16 units instead of 32 (sndr, 23.2 dB against 48, since the model reads the unit counts from the netlist) and the step clipped at 4 instead of 5 (logic_bench, 2222 failures). The quantizer's configuration catches the fourth, a missing via on the N array's bottom plates, by LVS.
 
 Margins under 20 % and what sets them:
-- The model's agreement is exactly at its limit at ss and ss_cold. Five or six codes just before the top of the ramp sit one LSB lower on the transistors, because every ramp input lies 0.1 LSB from a threshold and the transistors' ramp offset there is 0.09 to 0.10 LSB lower than the model's. The search clocks agree exactly at every corner.
-- RDY at ss is 0.96 ns (6 %) inside its limit. Most of the conversion is the SAR logic's four arming loops, each about 1.5 ns at 85 C and 1.08 V on drawn wires of 15 to 50 fF, and the latch's decisions, which its current-limited tail keeps slow for offset. ss_cold, with wider rppd margins, reads 11.5 ns.
-- Ramp error at ss and ss_cold is 12 % and 14 % inside its limit, for the same reason as the agreement: a shift of 0.1 LSB near the turn of the ramp moves five or six codes down by one LSB together, and the figure is then that LSB less the mean's share.
+- Ramp error at ss_cold is 0.013 LSB inside its limit and at ss 13 %. Every ramp input lies 0.1 LSB from a threshold, so a shift of 0.1 LSB moves several codes by one LSB together: five near the top of the ramp at ss, and five near the top and six on the way down at ss_cold. The figure is then that LSB less the mean's share. ss_cold read 0.86 LSB in the sign-off run of c831581, before the quantizer was changed for decisions beside a threshold.
+- The model's agreement is at its limit at ss and ss_cold. Three codes near the top of the ramp at ss, and four there and six on the way down at ss_cold, differ by one LSB, with mean differences of +0.057 and -0.037 LSB. The search clocks agree exactly at every corner.
 - Supply ripple at ff is 11 % inside its limit. The coupling is A1's gate-drain capacitance to its resistively loaded drains, 5.2 fF, and the hold gain is lowest at ff (G_S = 0.244), which raises the figure referred to the input.
+- RDY at ss is 1.7 ns (11 %) inside its limit for inputs within 1 uV of a threshold, where the balanced latch takes about 1.5 ns longer than at a bin centre.
 - The routed logic's worst slack is 0.123 ns, hold between the reset synchroniser's two flip-flops at the fast corner, where the flow aims at a small positive hold margin.
 
-The drawn quantizer signs off on its own: `signoff run signoff/quantizer.toml` ends in SIGNOFF PASS with zero DRC errors, an LVS match of 154 devices and 13 ports, RDY within 15 ns at every corner on the extracted netlist and the planted layout fault caught by LVS. Its area is 20,384 um2 (171.4 um by 118.9 um), with 902 fF of extracted wiring.
+The SNDR of the model at ss fell from 55.0 dB in the sign-off run of c831581 to 50.8 dB, below the 52 dB stretch, because the model now carries the bow of the hold node that its hold-node run measures (k_S = -2.6e-3 per volt at ss). With k_S at zero the same parameters give 56.5 dB. The transistors are compared with the model up to code 102 of the ramp and at the three DC segments, where the mean difference stays under 0.06 LSB.
+
+The drawn quantizer signs off on its own: `signoff run signoff/quantizer.toml` ends in SIGNOFF PASS with zero DRC errors, an LVS match, RDY within 15 ns at every corner on the extracted netlist, both at the bin centres and within 1 uV of the thresholds 7|8, 11|12, 5|6 and 8|9, every such conversion giving one of the two codes beside its threshold, and the planted layout fault caught by LVS. Its area is 20,727 um2 (171.4 um by 120.9 um), with 916 fF of extracted wiring.
 
 ![Drawn residue quantizer](doc/quantizer_layout.png)
 
 The figure above is made from build/gds/quantizer.gds by `make layout-png` (layout/plot.py). The P array is on the left and the N array on the right, each with its ring of dummy units, the StrongARM latch and its output row sit on the axis between them, the bottom-plate drivers and the half-step divider are at the array edges, and the SAR logic fills the bottom rows.
 
 Open items, each with its reason in `signoff/pending`. No row of the specification is among them.
-- The StrongARM latch has 4.6 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.98 mV.
+- The whole CI takes 212 CPU minutes against 180 (below).
+- The model's SNDR misses the 52 dB stretch at ss with the hold node's bow, as above.
+- Through an update the hold node's gain is 2.3 to 3.7 % below the tracking gain that the trim search measures at ss and ss_cold, so the loop gain through an update is about 0.975 at ss and 0.957 at ss_cold (estimated from the model's parameters).
+- The StrongARM latch has 5.13 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.87 mV.
 - G_S spreads from 0.244 to 0.254 over the corners against 0.25 within 1 %; the trim search takes it up.
-- At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range.
-- tran, psr, agree and the whole CI miss their CPU budgets (below).
+- At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range. The crossings were run on the quantizer before its change for decisions beside a threshold and were not run again.
 
 ## Use
 
@@ -164,18 +172,19 @@ The model was run once at ss with 30 seeded draws of every DAC and C_S unit (0.8
 
 ## CPU time
 
-CPU seconds of the modulator benches at ss_cold in the sign-off run of c831581, one ngspice thread per run, with eight runs sharing the machine. tran, psr and agree print their own CPU time (`cpu_seconds`, the Python driver and its ngspice runs).
+CPU seconds of the benches in the sign-off run of commit 427c434, one ngspice thread per run, with eight runs sharing the machine. tran, psr, model and events print their own CPU time (`cpu_seconds`, the Python driver and its runs). tran also prints the CPU seconds of its transistor half, the trim search and the transient, and cpu_per_clock is that half over its 99 clocks.
 
-| Bench | ss_cold | Budget |
-|---|---|---|
-| tran (trim search, three resets, above-range segment, ramp: 111 clocks) | 2008 s (18.1 s per clock) | 900 s |
-| agree (block runs, trim search, the 0.15 V reset and the ramp on transistors: 68 clocks, the model) | 1414 s | 600 s for the transistor half |
-| psr (trim search, 14 clocks, 3 us of ripple) | 349 s | 300 s |
-| model at ss (block runs and 16,448 clocks of the model) | 232 s | 300 s |
-| events at tt (block runs and 4,160 clocks of the model) | 184 s | |
-| flow (once) | 211 s | 600 s |
+| Bench | tt | ss | ss_cold | ff | Budget |
+|---|---|---|---|---|---|
+| tran, whole (trim search, three resets, above-range segment and ramp on transistors: 99 clocks; the model's block runs, the model and its idle sweeps) | 1429 s | 1369 s | 1438 s | 1445 s | 2100 s |
+| tran, transistor half | 1080 s (10.9 s per clock) | 1049 s (10.6) | 1099 s (11.1) | 1125 s (11.4) | |
+| psr (trim search, 14 clocks, 3 us of ripple) | 232 s | 216 s | 224 s | 236 s | 300 s |
+| model (block runs and 16,448 clocks of the model) | - | 444 s | - | - | 300 s |
+| events (block runs and 4,160 clocks of the model) | 430 s | - | - | - | |
 
-`.ci/run` took 48.0 minutes of wall time and 317 CPU minutes on 8 cores (budgets 30 minutes and 200 CPU minutes). tran and agree at the four corners are the critical path, and agree repeats tran's last segment on transistors, since benches share no results. The benches were shortened earlier (17-clock DC segments, 6 clocks above full scale, 100 ns trim levels, steps up to 2 ns in quiet stretches, only the vectors read are saved), which took 0.81 of the time. xtrtol = 5 stopped the modulator with a timestep too small at ff and in a close decision at tt, Gear integration took twice the time, vntol = 1e-5 changed close decisions at ss_cold, and KLU doubled the Newton iterations. A clock at tt takes about 650 time points, 420 of them in the 8 ns of the conversion, with about five Newton iterations each when rejected steps are counted, and the PSP model's evaluation is two thirds of the CPU time. The extracted quantizer is not what costs the time: its schematic took as many iterations. chgtol = 5e-14 took a third of the time off tran with the same codes at tt, but stopped ngspice with a timestep too small in tran at ss and in agree at ss_cold in the sign-off run of commit df2bd5a, so it was dropped (doc/failures.md).
+`.ci/run` took 38.1 minutes of wall time and 212 CPU minutes on 8 cores (`/usr/bin/time -v`, user plus system), against 180 CPU minutes, so that a 2-core machine would finish within its 120 minutes. The sign-off run of c831581 took 48.0 minutes and 317 CPU minutes. The largest change is that the model's agreement is judged on tran's own run, so the second transistor ramp of the agree bench is gone. The modulator's transient in tran, the trim search of every modulator bench and psr's transient run at reltol 5e-4 instead of 1e-4. In tran that gave the same code after all 111 edges at tt and ss_cold with 355 time points per clock instead of about 650, and in psr the same ripple within 0.1 uV at ss_cold. At 1e-3 tran stopped with a timestep too small at tt, and with xtrtol 1 it took 1295 s at tt (doc/failures.md). The DC segments are 13 clocks long, four after the expected lock, with the settled code taken over those four, the offset deck reads its latch 12 ns after sampling in 1 mV DC steps, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration, where each corner takes about 400 CPU s.
+
+What the whole run still spends: tran is 95 CPU minutes, of which the model's block runs are about 5 minutes per corner, mostly the bisection of six quantizer thresholds to 1/32 LSB_q and the 18-update hold-node run, which the model and events benches and the DAC fault repeat. Earlier attempts are in doc/failures.md: xtrtol 5 stopped the modulator at ff and tt, Gear took twice the time, vntol 1e-5 changed close decisions at ss_cold, KLU doubled the Newton iterations, and chgtol 5e-14 stopped ngspice in tran at ss and in agree at ss_cold.
 
 ## Files
 

@@ -47,11 +47,15 @@ Each row of the specification and of the design's own budgets, at each corner. A
 
 {{ROWS}}
 
+In the modulator's configuration the rdy bench converts the bin centres. The drawn quantizer's own configuration runs the same extracted netlist through the bin centres and through inputs bisected to within 1 uV of the thresholds 7|8, 11|12, 5|6 and 8|9, on both sides, where a slow decision must still give one of the two codes beside the threshold.
+
+{{QUANTIZER}}
+
 ## Spectrum
 
 ![Spectrum of the model at ss](datasheet_spectrum.png)
 
-The real-number model runs the unchanged logic around one module per analog block, with its parameters taken from block runs at ss (G_S, memory, static offset and leakage of the hold node, the pre-amplifier's gain at the chosen code, its two poles and offset, the extracted quantizer's thresholds, the DAC's unit counts). The tone is -1 dBFS at 98.9 kHz, coherent over 16384 clocks, and SNDR is taken over 350 kHz.
+The real-number model runs the unchanged logic around one module per analog block, with its parameters taken from block runs at ss (the input path's gain G_S with its bow, the DAC's gain G_D, the tracking gain, memory, static offset and leakage of the hold node, the pre-amplifier's gain at the chosen code, its two poles and offset, the extracted quantizer's thresholds, the DAC's unit counts). The tone is -1 dBFS at 98.9 kHz, coherent over 16384 clocks, and SNDR is taken over 350 kHz.
 
 ## Ramp and lock
 
