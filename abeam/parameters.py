@@ -312,6 +312,20 @@ def ideal_threshold(code):
     return code - 8.5
 
 
+def sampling(count):
+    """SMP as PWL points: high from 1 ns through the settling time, then a 20 MHz train of count conversions.
+
+    SMP stays high while the midpoint charges, so no conversion is simulated there.
+    """
+    points = ["0 0", "1n 0", "1.2n {vddd}"]
+    settled = int(round(QUANTIZER_SETTLE / 50e-9))
+    for period in range(settled, settled + count + 1):
+        start = 50e-9 * period
+        points += [f"{_ns(start + 25e-9)} {{vddd}}", f"{_ns(start + 25.2e-9)} 0",
+                   f"{_ns(start + 51e-9)} 0", f"{_ns(start + 51.2e-9)} {{vddd}}"]
+    return " ".join(points)
+
+
 def quantizer_body(vddd):
     count = len(THRESHOLDS)
     half = design.LSB / 2
@@ -348,7 +362,7 @@ VREFP_SOURCE refp_source 0 pwl(0 0 1n {design.VREFP})
 RREFP refp_source vrefp 50
 VREFN_SOURCE refn_source 0 pwl(0 0 1n {design.VREFN})
 RREFN refn_source vrefn 50
-VSMP smp_source 0 pulse(0 {{vddd}} 1n 0.2n 0.2n 23.8n 50n)
+VSMP smp_source 0 pwl({sampling(count)})
 RSMP smp_source smp 50
 VCOMMON common 0 pwl(0 0 1n {{vdd-0.25}})
 VHALF_P vqp_source common pwl({" ".join(points)})
