@@ -14,7 +14,7 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit 427c434, 2026-12-21; later commits change documents only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit 89ae61f, 2026-12-21; later commits change documents only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The drawn quantizer signs off on its own: `signoff run signoff/quantizer.toml` e
 The figure above is made from build/gds/quantizer.gds by `make layout-png` (layout/plot.py). The P array is on the left and the N array on the right, each with its ring of dummy units, the StrongARM latch and its output row sit on the axis between them, the bottom-plate drivers and the half-step divider are at the array edges, and the SAR logic fills the bottom rows.
 
 Open items, each with its reason in `signoff/pending`. No row of the specification is among them.
-- The whole CI takes 212 CPU minutes against 180 (below).
+- The whole CI takes 198 CPU minutes against 180 (below).
 - The model's SNDR misses the 52 dB stretch at ss with the hold node's bow, as above.
 - Through an update the hold node's gain is 2.3 to 3.7 % below the tracking gain that the trim search measures at ss and ss_cold, so the loop gain through an update is about 0.975 at ss and 0.957 at ss_cold (estimated from the model's parameters).
 - The StrongARM latch has 5.13 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.87 mV.
@@ -172,19 +172,19 @@ The model was run once at ss with 30 seeded draws of every DAC and C_S unit (0.8
 
 ## CPU time
 
-CPU seconds of the benches in the sign-off run of commit 427c434, one ngspice thread per run, with eight runs sharing the machine. tran, psr, model and events print their own CPU time (`cpu_seconds`, the Python driver and its runs). tran also prints the CPU seconds of its transistor half, the trim search and the transient, and cpu_per_clock is that half over its 99 clocks.
+CPU seconds of the benches in the sign-off run of commit 89ae61f, one ngspice thread per run, with eight runs sharing the machine. tran, psr, model and events print their own CPU time (`cpu_seconds`, the Python driver and its runs). tran also prints the CPU seconds of its transistor half, the trim search and the transient, and cpu_per_clock is that half over its 99 clocks.
 
 | Bench | tt | ss | ss_cold | ff | Budget |
 |---|---|---|---|---|---|
-| tran, whole (trim search, three resets, above-range segment and ramp on transistors: 99 clocks; the model's block runs, the model and its idle sweeps) | 1429 s | 1369 s | 1438 s | 1445 s | 2100 s |
-| tran, transistor half | 1080 s (10.9 s per clock) | 1049 s (10.6) | 1099 s (11.1) | 1125 s (11.4) | |
-| psr (trim search, 14 clocks, 3 us of ripple) | 232 s | 216 s | 224 s | 236 s | 300 s |
-| model (block runs and 16,448 clocks of the model) | - | 444 s | - | - | 300 s |
-| events (block runs and 4,160 clocks of the model) | 430 s | - | - | - | |
+| tran, whole (trim search, three resets, above-range segment and ramp on transistors: 99 clocks; the model's block runs, the model and its idle sweeps) | 1299 s | 1271 s | 1328 s | 1384 s | 2100 s |
+| tran, transistor half | 1011 s (10.2 s per clock) | 995 s (10.0) | 1042 s (10.5) | 1092 s (11.0) | |
+| psr (trim search, 14 clocks, 3 us of ripple) | 237 s | 216 s | 230 s | 221 s | 300 s |
+| model (block runs and 16,448 clocks of the model) | - | 324 s | - | - | 300 s |
+| events (block runs and 4,160 clocks of the model) | 305 s | - | - | - | |
 
-`.ci/run` took 38.1 minutes of wall time and 212 CPU minutes on 8 cores (`/usr/bin/time -v`, user plus system), against 180 CPU minutes, so that a 2-core machine would finish within its 120 minutes. The sign-off run of c831581 took 48.0 minutes and 317 CPU minutes. The largest change is that the model's agreement is judged on tran's own run, so the second transistor ramp of the agree bench is gone. The modulator's transient in tran, the trim search of every modulator bench and psr's transient run at reltol 5e-4 instead of 1e-4. In tran that gave the same code after all 111 edges at tt and ss_cold with 355 time points per clock instead of about 650, and in psr the same ripple within 0.1 uV at ss_cold. At 1e-3 tran stopped with a timestep too small at tt, and with xtrtol 1 it took 1295 s at tt (doc/failures.md). The DC segments are 13 clocks long, four after the expected lock, with the settled code taken over those four, the offset deck reads its latch 12 ns after sampling in 1 mV DC steps, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration, where each corner takes about 400 CPU s.
+`.ci/run` took 36.3 minutes of wall time and 198 CPU minutes on 8 cores (`/usr/bin/time -v`, user plus system), against 180 CPU minutes, so that a 2-core machine would finish within its 120 minutes. The sign-off run of c831581 took 48.0 minutes and 317 CPU minutes. The largest change is that the model's agreement is judged on tran's own run, so the second transistor ramp of the agree bench is gone. The modulator's transient in tran, the trim search of every modulator bench and psr's transient run at reltol 5e-4 instead of 1e-4. In tran that gave the same code after all 111 edges at tt and ss_cold with 355 time points per clock instead of about 650, and in psr the same ripple within 0.1 uV at ss_cold. At 1e-3 tran stopped with a timestep too small at tt, and with xtrtol 1 it took 1295 s at tt (doc/failures.md). The DC segments are 13 clocks long, four after the expected lock, with the settled code taken over those four, the offset deck reads its latch 12 ns after sampling in 1 mV DC steps, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration, where each corner takes about 400 CPU s. The model's threshold run holds SMP high while the half-step midpoint charges, which took its run at tt from 210 to 160 CPU s with the same thresholds, and the sign-off run of the commit before it, 427c434, took 212 CPU minutes with the same figures.
 
-What the whole run still spends: tran is 95 CPU minutes, of which the model's block runs are about 5 minutes per corner, mostly the bisection of six quantizer thresholds to 1/32 LSB_q and the 18-update hold-node run, which the model and events benches and the DAC fault repeat. Earlier attempts are in doc/failures.md: xtrtol 5 stopped the modulator at ff and tt, Gear took twice the time, vntol 1e-5 changed close decisions at ss_cold, KLU doubled the Newton iterations, and chgtol 5e-14 stopped ngspice in tran at ss and in agree at ss_cold.
+What the whole run still spends: tran is 88 CPU minutes, of which the model's block runs are about 4.5 minutes per corner, mostly the bisection of six quantizer thresholds to 1/32 LSB_q and the 18-update hold-node run, which the model and events benches and the DAC fault repeat. Earlier attempts are in doc/failures.md: xtrtol 5 stopped the modulator at ff and tt, Gear took twice the time, vntol 1e-5 changed close decisions at ss_cold, KLU doubled the Newton iterations, and chgtol 5e-14 stopped ngspice in tran at ss and in agree at ss_cold.
 
 ## Files
 

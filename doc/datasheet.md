@@ -4,7 +4,7 @@
 
 abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator for the sensor port of an IHP SG13G2 radio SoC. It runs from 1.08 to 1.32 V on sg13_lv devices, clocks its residue at 20 MHz and reaches 50.8 dB SNDR in a 350 kHz band in its real-number model at the slow-hot corner. The input is subtracted from a switched-capacitor DAC level on a floating hold node, the residue is amplified by 4 and quantized to 4 bits, and the logic moves the code by up to 5 LSB per clock. A code leaves the IP only when the input has crossed a DAC level, so a quiet sensor costs the transmitter nothing.
 
-Every figure in this datasheet comes from one run: sign-off run of commit 427c434, 2026-12-21. The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C), with the kit's matching resistor, capacitor and HBT corners.
+Every figure in this datasheet comes from one run: sign-off run of commit 89ae61f, 2026-12-21. The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C), with the kit's matching resistor, capacitor and HBT corners.
 
 ## Ports
 
