@@ -33,15 +33,22 @@ OUTPUTS = ["d_out6", "d_out5", "d_out4", "d_out3", "d_out2", "d_out1", "d_out0",
 # Every modulator bench starts from zero with the supplies and references ramping in 10 ns, and
 # skips the operating point. The hold node and the quantizer's top plates have no DC path, and the
 # operating point of the whole modulator was found or lost by chance. The bias settles within
-# 1.3 us, so the clock starts at 2 us.
+# 1.3 us, so the clock's first rising edge comes at 2 us.
 POWER_UP = 2e-6
 RAMP = 10e-9
 
 
 def clock_edges(count, start=POWER_UP + 10e-9):
-    """PWL points of a 20 MHz clock with 0.2 ns edges, low until the first rising edge at start."""
+    """PWL points of a 20 MHz clock with 0.2 ns edges and its first rising edge at start.
+
+    The clock is high through the power-up and falls half a period before start, so the quantizer
+    samples while the supplies and the bias settle and makes one conversion before the first edge.
+    """
     high = "{vddd}"
-    points = [(0.0, 0.0)]
+    settled = 2 * RAMP
+    last_fall = start - design.CLOCK_PERIOD + design.CLOCK_HIGH
+    points = [(0.0, 0.0), (settled - 0.1e-9, 0.0), (settled + 0.1e-9, high),
+              (last_fall - 0.1e-9, high), (last_fall + 0.1e-9, 0.0)]
     for index in range(count):
         rise = start + index * design.CLOCK_PERIOD
         fall = rise + design.CLOCK_HIGH

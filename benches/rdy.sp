@@ -158,8 +158,9 @@ foreach below 7 11 5 8
     alterparam level = $level_value
     alterparam shift = $middle_value
     reset
-    * Steps are held to 0.2 ns. A balanced latch moves slowly enough for 0.5 ns steps, and the
-    * step that met its regeneration stopped ngspice with a timestep too small.
+    * Steps are held to 0.1 ns. A balanced latch moves slowly enough for 0.5 ns steps, and the
+    * step that met its regeneration stopped ngspice with a timestep too small, at 0.2 ns too in
+    * one run at ff.
     * The run ends 4.5 ns after the slowest RDY so far, and the code is read 4 ns after it. A
     * conversion whose RDY comes later than 2.5 ns before the read is run again to 124 ns.
     let span = $worst_value + 4n
@@ -170,7 +171,7 @@ foreach below 7 11 5 8
     let stop = probe + 0.5n
     set probe_value = "$&probe"
     set span_value = "$&span"
-    tran 1n $&stop 0 0.2n uic
+    tran 1n $&stop 0 0.1n uic
 
     * Every measured value is preset, since a failed meas keeps the old value. A run that stops
     * early then reads as code -1.
@@ -179,7 +180,7 @@ foreach below 7 11 5 8
     let late = (delay lt 0) + (delay gt $span_value - 2.5n)
     if late gt 0
       if $span_value lt 23.5n
-        tran 1n 124n 0 0.2n uic
+        tran 1n 124n 0 0.1n uic
         set probe_value = "123.5n"
         let delay = -1
         meas tran delay trig v(smp) val=$half_value fall=1 targ v(rdy) val=$half_value rise=1 td=99n > /dev/null

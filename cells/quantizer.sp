@@ -11,17 +11,17 @@ Xarray_n top_n bottom3_n bottom2_n bottom1_n bottom_half VSS quantizer_array
 * BOTTOM-PLATE DRIVERS
 * Bottom plates sit at VREFN while sampling. A decision for one side lifts the bit's
 * capacitor on the other side to VREFP.
-Mdrive3_pp bottom3_p bit3_n_b VREFP VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive3_pp bottom3_p bit3_n_b VREFP VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lifts 4 units and about 35 fF of drawn wire, settled before the next decision at ff and 85 C
 Mdrive3_pn bottom3_p bit3_n_b VREFN VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
-Mdrive3_np bottom3_n bit3_p_b VREFP VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive3_np bottom3_n bit3_p_b VREFP VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lifts 4 units and about 35 fF of drawn wire, settled before the next decision at ff and 85 C
 Mdrive3_nn bottom3_n bit3_p_b VREFN VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4 units and about 35 fF of drawn wire, settled before the next decision at ff
-Mdrive2_pp bottom2_p bit2_n_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive2_pp bottom2_p bit2_n_b VREFP VDDA sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ lifts 2 units and about 35 fF of drawn wire, settled before the next decision at ff and 85 C
 Mdrive2_pn bottom2_p bit2_n_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
-Mdrive2_np bottom2_n bit2_p_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive2_np bottom2_n bit2_p_b VREFP VDDA sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ lifts 2 units and about 35 fF of drawn wire, settled before the next decision at ff and 85 C
 Mdrive2_nn bottom2_n bit2_p_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2 units and about 35 fF of drawn wire, settled before the next decision at ff
-Mdrive1_pp bottom1_p bit1_n_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive1_pp bottom1_p bit1_n_b VREFP VDDA sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ lifts 1 unit and about 35 fF of drawn wire, settled before the next decision at ff and 85 C
 Mdrive1_pn bottom1_p bit1_n_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
-Mdrive1_np bottom1_n bit1_p_b VREFP VDDA sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
+Mdrive1_np bottom1_n bit1_p_b VREFP VDDA sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ lifts 1 unit and about 35 fF of drawn wire, settled before the next decision at ff and 85 C
 Mdrive1_nn bottom1_n bit1_p_b VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1 unit and about 35 fF of drawn wire, settled before the next decision at ff
 
 * HALF STEP
@@ -50,8 +50,8 @@ Mcross_pp out_p out_n VDDA VDDA sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.
 Mcross_pn out_n out_p VDDA VDDA sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as Mcross_pp
 Mreset_p fall_p clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
 Mreset_n fall_n clock_latch VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges within the logic loop
-Mreset_out_p out_p clock_latch VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ recharges the output, its inverter and the drawn wire within the logic loop
-Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ recharges the output, its inverter and the drawn wire within the logic loop
+Mreset_out_p out_p clock_latch VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ resets the output, its inverter and the drawn wire before the next decision, so no imbalance is left at ff and 85 C
+Mreset_out_n out_n clock_latch VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ resets the output, its inverter and the drawn wire before the next decision, so no imbalance is left at ff and 85 C
 
 * LATCH OUTPUTS
 * The outputs rest high and the winning side falls, so rise_p rises when top_p wins.
@@ -106,11 +106,14 @@ Mbit3_n_lock bit3_n_stack bit3_p_b rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.9
 
 * BIT 2
 * A bit is armed while the latch clock is low and the latch is idle again after the
-* previous bit is set, so it never takes the decision that set the previous bit.
-Marm2_p arm2_stack1 bit3_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
-Marm2_n arm2_stack1 bit3_n_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+* previous bit is set, so it never takes the decision that set the previous bit. Until then
+* the armed node floats low, and coupling that lifts it lets the bit's stack take part of the
+* current decision. The clock and decided devices therefore sit at the supply end of the stack,
+* and the armed wires run between VSS shields.
+Marm2_idle arm2_stack1 decided VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires, its gate kept off the armed node
 Marm2_clock arm2_stack2 clock_latch arm2_stack1 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
-Marm2_idle armed2 decided arm2_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm2_p armed2 bit3_p_b arm2_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm2_n armed2 bit3_n_b arm2_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
 Marm2_clear armed2 clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ clears about 20 fF of wire while sampling
 Mbit2_p_pre bit2_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
 Mbit2_p_keep bit2_p_b bit2_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
@@ -124,10 +127,10 @@ Mbit2_n_arm bit2_n_stack1 armed2 bit2_n_stack2 VSS sg13_lv_nmos w=2.7u l=0.13u a
 Mbit2_n_lock bit2_n_stack2 bit2_p_b rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ pulls about 30 fF of wire low well before the latch resets
 
 * BIT 1
-Marm1_p arm1_stack1 bit2_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
-Marm1_n arm1_stack1 bit2_n_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_idle arm1_stack1 decided VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires, its gate kept off the armed node
 Marm1_clock arm1_stack2 clock_latch arm1_stack1 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
-Marm1_idle armed1 decided arm1_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_p armed1 bit2_p_b arm1_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm1_n armed1 bit2_n_b arm1_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
 Marm1_clear armed1 clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ clears about 20 fF of wire while sampling
 Mbit1_p_pre bit1_p_b convert VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ recharges about 30 fF of wire within the sampling phase
 Mbit1_p_keep bit1_p_b bit1_n_b VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ holds the losing side high against the coupling of its wire
@@ -142,10 +145,10 @@ Mbit1_n_lock bit1_n_stack2 bit1_p_b rise_p VSS sg13_lv_nmos w=2.7u l=0.13u as=0.
 
 * LSB
 * The last decision stays in the latch; armed0 only marks that it has come.
-Marm0_p arm0_stack1 bit1_p_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
-Marm0_n arm0_stack1 bit1_n_b VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_idle arm0_stack1 decided VDDD VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires, its gate kept off the armed node
 Marm0_clock arm0_stack2 clock_latch arm0_stack1 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
-Marm0_idle armed0 decided arm0_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_p armed0 bit1_p_b arm0_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
+Marm0_n armed0 bit1_n_b arm0_stack2 VDDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u $ arms the next bit inside the window before the clock refires
 Marm0_clear armed0 clear VSS VSS sg13_lv_nmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u $ clears about 20 fF of wire while sampling
 
 * LOAD

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, and rows 28 to 30 from the work that answered them.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, rows 28 to 30 from the work that answered them, and row 31 from the quantizer at ff, 85 C and 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - low
      - None in the rdy bench, which asks for codes and RDY beside whatever threshold the latch sees. The model's threshold run leaves out the conversions of its first 200 ns.
      - rdy in the quantizer's configuration; the model's quantizer run
+   * - 31
+     - At ff, 85 C, 1.32 V codes 13, 14 and 1 read wrong: coupled armed nodes and a short latch reset.
+     - high
+     - Shielded armed wires, arming gates at the supply end, 4 um output reset, wider driver PMOS.
+     - rdy at ff_hot

@@ -174,6 +174,9 @@ class Block:
             x += pitch
         self.width = x + 1.2
 
+        for net in shields:
+            reach[net] += [1.2, self.width - 1.2]
+
         # Tracks are filled bottom up in the listed order. A net drops to the lowest track above
         # every earlier net whose span it overlaps, so nets with disjoint spans share a track.
         level = {} if pack else {net: index for index, net in enumerate(order)}
@@ -225,8 +228,6 @@ class Block:
                     via(self.cell, "V2", column, y)
                     landed.append((net, column))
 
-        for net in shields:
-            reach[net] += [1.2, self.width - 1.2]
         for net, spots in reach.items():
             y = self.tracks[net]
             box(self.cell, "M2", min(spots) - 0.155, y - 0.1, max(spots) + 0.155, y + 0.1)
@@ -371,14 +372,18 @@ LOGIC = [
     ("pn", ("load_pd", 5.4, 0.13, "load", "done_b", "load_stack"), ("load_nd", 1.35, 0.13, "load", "done_b", "VSS")),
     ("pn", ("done_pa", 2.7, 0.13, "done_b", "armed0", "VDDD"), ("done_na", 2.7, 0.13, "done_b", "armed0", "done_stack")),
     ("pn", ("done_pd", 2.7, 0.13, "done_b", "decided", "VDDD"), ("done_nd", 2.7, 0.13, "done_stack", "decided", "VSS")),
-    ("p", "arm0_p", 5.4, 0.13, "arm0_stack1", "bit1_p_b", "VDDD"),
-    ("p", "arm0_n", 5.4, 0.13, "arm0_stack1", "bit1_n_b", "VDDD"),
+    ("tie", "shield_a"),
+    ("tie", "shield_b"),
+    ("tie", "shield_c"),
+    ("tie", "shield_d"),
+    ("p", "arm0_idle", 5.4, 0.13, "arm0_stack1", "decided", "VDDD"),
     ("p", "arm0_clock", 5.4, 0.13, "arm0_stack2", "clock_latch", "arm0_stack1"),
-    ("pn", ("arm0_idle", 5.4, 0.13, "armed0", "decided", "arm0_stack2"), ("arm0_clear", 1.35, 0.13, "armed0", "clear", "VSS")),
-    ("p", "arm1_p", 5.4, 0.13, "arm1_stack1", "bit2_p_b", "VDDD"),
-    ("p", "arm1_n", 5.4, 0.13, "arm1_stack1", "bit2_n_b", "VDDD"),
+    ("p", "arm0_p", 5.4, 0.13, "armed0", "bit1_p_b", "arm0_stack2"),
+    ("pn", ("arm0_n", 5.4, 0.13, "armed0", "bit1_n_b", "arm0_stack2"), ("arm0_clear", 1.35, 0.13, "armed0", "clear", "VSS")),
+    ("p", "arm1_idle", 5.4, 0.13, "arm1_stack1", "decided", "VDDD"),
     ("p", "arm1_clock", 5.4, 0.13, "arm1_stack2", "clock_latch", "arm1_stack1"),
-    ("pn", ("arm1_idle", 5.4, 0.13, "armed1", "decided", "arm1_stack2"), ("arm1_clear", 1.35, 0.13, "armed1", "clear", "VSS")),
+    ("p", "arm1_p", 5.4, 0.13, "armed1", "bit2_p_b", "arm1_stack2"),
+    ("pn", ("arm1_n", 5.4, 0.13, "armed1", "bit2_n_b", "arm1_stack2"), ("arm1_clear", 1.35, 0.13, "armed1", "clear", "VSS")),
     ("exit", "bit1_n_b", "up"),
     ("exit", "bit1_p_b", "up"),
     ("pn", ("pass0_p", 0.3, 0.13, "stored0", "load_b", "rise_n"), ("pass0_n", 0.3, 0.13, "stored0", "load", "rise_n")),
@@ -390,10 +395,10 @@ LOGIC = [
     ("pn", ("bit1_n_keep", 1.35, 0.13, "bit1_n_b", "bit1_p_b", "VDDD"), ("bit1_n_lock", 2.7, 0.13, "bit1_n_stack2", "bit1_p_b", "rise_p")),
     ("pn", ("bit1_n_pre", 1.35, 0.13, "bit1_n_b", "convert", "VDDD"), ("bit1_n_rise", 2.7, 0.13, "bit1_n_b", "rise_n", "bit1_n_stack1")),
     ("n", "bit1_n_arm", 2.7, 0.13, "bit1_n_stack1", "armed1", "bit1_n_stack2"),
-    ("p", "arm2_p", 5.4, 0.13, "arm2_stack1", "bit3_p_b", "VDDD"),
-    ("p", "arm2_n", 5.4, 0.13, "arm2_stack1", "bit3_n_b", "VDDD"),
+    ("p", "arm2_idle", 5.4, 0.13, "arm2_stack1", "decided", "VDDD"),
     ("p", "arm2_clock", 5.4, 0.13, "arm2_stack2", "clock_latch", "arm2_stack1"),
-    ("pn", ("arm2_idle", 5.4, 0.13, "armed2", "decided", "arm2_stack2"), ("arm2_clear", 1.35, 0.13, "armed2", "clear", "VSS")),
+    ("p", "arm2_p", 5.4, 0.13, "armed2", "bit3_p_b", "arm2_stack2"),
+    ("pn", ("arm2_n", 5.4, 0.13, "armed2", "bit3_n_b", "arm2_stack2"), ("arm2_clear", 1.35, 0.13, "armed2", "clear", "VSS")),
     ("exit", "bit2_n_b", "up"),
     ("exit", "bit2_p_b", "up"),
     ("pn", ("bit2_p_keep", 1.35, 0.13, "bit2_p_b", "bit2_n_b", "VDDD"), ("bit2_p_lock", 2.7, 0.13, "bit2_p_stack2", "bit2_n_b", "rise_n")),
@@ -426,15 +431,16 @@ LOGIC = [
     ("exit", "clear", "up"),
     ("exit", "convert", "up"),
 ]
+# The armed nets float low until they are set, so each runs between two VSS shields.
 LOGIC_TRACKS = [
     "SMP", "ready_b_down", "load", "ready_b", "stored3", "load_b", "ready_b_up", "stored2",
     "RDY", "stored1", "load_stack", "Q3", "bottom3_p", "Q2", "bottom2_p", "Q1",
     "bottom1_p", "done_stack", "stored0", "done_b", "Q0", "rise_p", "arm0_stack1", "rise_n",
-    "arm0_stack2", "clear", "arm1_stack1", "armed0", "arm1_stack2", "decided", "bit1_p_stack1", "armed1",
-    "bit1_p_stack2", "bit1_p_b", "bit1_n_stack1", "clock_latch", "bit1_n_stack2", "bit1_n_b", "bit2_p_stack1", "armed2",
-    "bit2_p_stack2", "bit2_p_b", "bit2_n_stack1", "idle", "bit2_n_stack2", "bit2_n_b", "bit3_p_stack", "convert",
-    "bit3_n_stack", "bit3_p_b", "arm2_stack1", "bit3_n_b", "arm2_stack2", "clock_stack_n", "sample_b", "clock_latch_b",
-    "clock_stack_p", "idle_stack",
+    "arm0_stack2", "clear", "shield_a", "armed0", "shield_b", "armed1", "shield_c", "armed2",
+    "shield_d", "arm1_stack1", "arm1_stack2", "decided", "bit1_p_stack1", "bit1_p_stack2", "bit1_p_b", "bit1_n_stack1",
+    "clock_latch", "bit1_n_stack2", "bit1_n_b", "bit2_p_stack1", "bit2_p_stack2", "bit2_p_b", "bit2_n_stack1", "idle",
+    "bit2_n_stack2", "bit2_n_b", "bit3_p_stack", "convert", "bit3_n_stack", "bit3_p_b", "arm2_stack1", "bit3_n_b",
+    "arm2_stack2", "clock_stack_n", "sample_b", "clock_latch_b", "clock_stack_p", "idle_stack",
 ]
 
 # BOTTOM-PLATE DRIVERS
@@ -445,15 +451,15 @@ DRIVERS_P = [
     ("exit", "bottom3_p", "up"),
     ("exit", "VREFP", "down"),
     ("exit", "VREFN", "down"),
-    ("p", "drive1_pp", 0.9, 0.13, "bottom1_p", "bit1_n_b", "VREFP"),
+    ("p", "drive1_pp", 2.7, 0.13, "bottom1_p", "bit1_n_b", "VREFP"),
     ("n", "drive1_pn", 0.9, 0.13, "bottom1_p", "bit1_n_b", "VREFN"),
     ("exit", "bottom1_p", "down"),
     ("exit", "bit1_n_b", "down"),
-    ("p", "drive2_pp", 0.9, 0.13, "bottom2_p", "bit2_n_b", "VREFP"),
+    ("p", "drive2_pp", 2.7, 0.13, "bottom2_p", "bit2_n_b", "VREFP"),
     ("n", "drive2_pn", 0.9, 0.13, "bottom2_p", "bit2_n_b", "VREFN"),
     ("exit", "bottom2_p", "down"),
     ("exit", "bit2_n_b", "down"),
-    ("p", "drive3_pp", 1.5, 0.13, "bottom3_p", "bit3_n_b", "VREFP"),
+    ("p", "drive3_pp", 4, 0.13, "bottom3_p", "bit3_n_b", "VREFP"),
     ("n", "drive3_pn", 1.5, 0.13, "bottom3_p", "bit3_n_b", "VREFN"),
     ("exit", "bottom3_p", "down"),
     ("exit", "bit3_n_b", "down"),
@@ -464,13 +470,13 @@ DRIVERS_N = [
     ("exit", "VREFP", "down"),
     ("exit", "VREFN", "down"),
     ("exit", "bit3_p_b", "down"),
-    ("p", "drive3_np", 1.5, 0.13, "bottom3_n", "bit3_p_b", "VREFP", "flip"),
+    ("p", "drive3_np", 4, 0.13, "bottom3_n", "bit3_p_b", "VREFP", "flip"),
     ("n", "drive3_nn", 1.5, 0.13, "bottom3_n", "bit3_p_b", "VREFN", "flip"),
     ("exit", "bit2_p_b", "down"),
-    ("p", "drive2_np", 0.9, 0.13, "bottom2_n", "bit2_p_b", "VREFP", "flip"),
+    ("p", "drive2_np", 2.7, 0.13, "bottom2_n", "bit2_p_b", "VREFP", "flip"),
     ("n", "drive2_nn", 0.9, 0.13, "bottom2_n", "bit2_p_b", "VREFN", "flip"),
     ("exit", "bit1_p_b", "down"),
-    ("p", "drive1_np", 0.9, 0.13, "bottom1_n", "bit1_p_b", "VREFP", "flip"),
+    ("p", "drive1_np", 2.7, 0.13, "bottom1_n", "bit1_p_b", "VREFP", "flip"),
     ("n", "drive1_nn", 0.9, 0.13, "bottom1_n", "bit1_p_b", "VREFN", "flip"),
     ("exit", "middle", "down"),
     ("exit", "convert", "down"),
@@ -493,7 +499,7 @@ DRIVERS_N_TRACKS = ["VREFP", "VREFN", "middle", "sample_b", "clear", "convert", 
 # see the same neighbours and the clock couples to neither input.
 LATCH = [
     ("exit", "top_p", "up"),
-    ("p", "reset_out_p", 2, 0.13, "out_p", "clock_latch", "VDDA"),
+    ("p", "reset_out_p", 4, 0.13, "out_p", "clock_latch", "VDDA"),
     ("p", "cross_pp", 4, 0.3, "out_p", "out_n", "VDDA"),
     ("p", "reset_p", 1, 0.13, "fall_p", "clock_latch", "VDDA"),
     ("n", "cross_np", 3.3, 0.3, "out_p", "out_n", "fall_p"),
@@ -515,7 +521,7 @@ LATCH = [
     ("n", "cross_nn", 3.3, 0.3, "out_n", "out_p", "fall_n", "flip"),
     ("p", "reset_n", 1, 0.13, "fall_n", "clock_latch", "VDDA", "flip"),
     ("p", "cross_pn", 4, 0.3, "out_n", "out_p", "VDDA", "flip"),
-    ("p", "reset_out_n", 2, 0.13, "out_n", "clock_latch", "VDDA", "flip"),
+    ("p", "reset_out_n", 4, 0.13, "out_n", "clock_latch", "VDDA", "flip"),
     ("exit", "top_n", "up"),
 ]
 LATCH_TRACKS = ["source", "clock_latch", "VSS", "top_p", "top_n", "shield", "fall_p", "fall_n", "guard", "out_p", "out_n",
@@ -551,7 +557,7 @@ SWITCHES_TRACKS = ["top_p", "top_n", "sample_b", "VQP", "VQN"]
 
 # TOP LEVEL
 array, array_ports, array_box = build_array()
-logic = Block("quantizer_logic", "VDDD", LOGIC, LOGIC_TRACKS)
+logic = Block("quantizer_logic", "VDDD", LOGIC, LOGIC_TRACKS, shields=("shield_a", "shield_b", "shield_c", "shield_d"))
 drivers_p = Block("quantizer_drivers_p", "VDDA", DRIVERS_P, DRIVERS_P_TRACKS)
 drivers_n = Block("quantizer_drivers_n", "VDDA", DRIVERS_N, DRIVERS_N_TRACKS)
 latch = Block("quantizer_latch", "VDDA", LATCH, LATCH_TRACKS, pack=False, shields=("VSS", "shield", "guard", "cover"))
@@ -651,7 +657,8 @@ for index, (high, low) in enumerate((("middle", "VREFP"), ("middle", "VREFN"))):
 
 # CHANNEL BETWEEN THE LOGIC AND THE BLOCKS ABOVE
 # The logic is nudged sideways until none of its exits lies under the exit of another net
-# whose track is lower, where the two Metal4 stubs would overlap.
+# whose track is lower, where the two Metal4 stubs would overlap, or just beside a stub of its
+# own net, where the two would leave a notch.
 stubs = {net: [] for net in CHANNEL}
 for block, x, y in placed:
     for (net, direction), spots in block.exits.items():
@@ -664,7 +671,8 @@ exits = [(net, spot) for (net, direction), spots in logic.exits.items() if direc
 
 
 def clear_of(shift):
-    return not any(other != net and channel[other] < channel[net] and abs(logic_x + shift + spot - x) < 0.6
+    return not any((other != net and channel[other] < channel[net] and abs(logic_x + shift + spot - x) < 0.6)
+                   or (other == net and 0.001 < abs(logic_x + shift + spot - x) < 0.7)
                    for net, spot in exits for other, points in stubs.items() for x, _ in points)
 
 

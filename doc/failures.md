@@ -30,6 +30,8 @@ Each entry is a failure met while the circuit was built and closed over its corn
 
 **The operating point failed with `method=gear reltol=1e-4`.** Gmin and source stepping both failed on the whole modulator, whose hold node and quantizer top plates have no DC path, while the logic's undefined outputs sat at half of VDDD. Fix: default integration, `rshunt` in the modulator benches, undefined logic outputs at 0 V, a clock that starts high so the quantizer's logic is cleared, and a reset that falls at 1 ns so the logic's asynchronous reset sees an edge.
 
+**The quantizer held a decision between equal inputs through the power-up.** The clock stayed low for the 2 us of the power-up, so SMP never rose, the SAR logic was never cleared, armed0 floated at 0.6 V and the latch sat balanced until 1.95 us at tt. With the 4 um output reset its late decision stopped the modulator's transient with a timestep too small. Fix: the clock is high through the power-up and falls half a period before the first edge, so the quantizer samples while the bias settles and converts once before the logic's first clock.
+
 **`rshunt=1e12` drew 210 pA from the hold node.** It reaches the inner node of every MIM unit, 350 of which sit on VRES and the top plate, and VRES drifted by 0.19 mV/us in the ripple bench. It also left the offset bench stopping with a timestep too small on VREFP. Fix: `rshunt=1e14`, which draws 2 pA; at 1e15 the operating point of the ripple bench was not found.
 
 **The whole modulator took over 30 CPU minutes at tt for 126 clocks.** Each Newton iteration loaded 580 PSP devices, 410 of them in the kit's standard cells of the quantizer and clock generator, and ngspice cuts trtol to 1 once XSPICE devices are present. Fix: the quantizer's logic and the clock generator were rewritten as hand-drawn gates (248 to 120 and 162 to 49 devices), the DAC's bit drivers became stacked switches (158 to 113), and `set xtrtol=3` relaxes the step control. At 7 the run stopped with a timestep too small.
@@ -132,7 +134,9 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 
 **A stronger latch regenerates a balanced decision in time.** Hand runs bisected the 5|6 threshold at ss to under 1 uV on copies of the extracted netlist with their sizes edited, sampling for 24 ns with the divider's midpoint preset. In that deck the drawn latch read 16.8 ns. A tail of 4 um instead of 2 um gave 15.0 ns and one of 6 um 14.7 ns. With the 6 um tail, cross-coupled PMOS of 8 um gave 14.5 ns, and rise inverters of half the width gave 15.9 ns, since they charge the 35 to 45 fF of the rise nodes more slowly. Shortening the cross-coupled NMOS pair from 0.5 to 0.3 um at 2 um gave 13.3 ns, but the latch offset of sample 4 of the offset bench grew from 5.2 to 7.1 mV. A pair of 3.3 um by 0.3 um, which keeps its 1 um2 of gate, gave 12.6 ns with the 6 um tail and 13.3 ns with the 4 um tail. Drawn with the 6 um tail, the quantizer read 13.1 ns at ss, 7.9 ns at tt and 5.1 ns at ff beside a threshold (rdy bench, signoff run of the quantizer configuration), and ss_cold gave no value because four of its runs found no operating point in the version of the bench used then. But the offset bench at tt read 2.29 mV sigma at VRES and 6.27 mV at the latch. The extracted netlist orders its devices anew with every layout, so those 30 samples drew other mismatch than the run that read 2.00 mV. On sample 6 of the new draws the old sizes give a latch offset of -10.4 mV, the 6 um tail with the 3.3 um pair -11.7 mV, the 4 um tail with the 3.3 um pair -10.4 mV and the 6 um tail with the old pair -14.8 mV (offset deck in plain ngspice). Fix: a tail of 4 um and the cross-coupled NMOS pair of 3.3 um by 0.3 um. The signoff run of the quantizer configuration then reads RDY beside a threshold of 8.1 ns at tt, 13.3 ns at ss, 11.7 ns at ss_cold and 5.2 ns at ff, every conversion of the bisections gives one of the two codes beside its threshold, and no bin-centre code is off. The bin centres alone take 7.3, 11.8, 10.4 and 4.7 ns (the rdy decks of that run, rerun in plain ngspice to print them apart). The offset bench at tt reads 1.87 mV sigma at VRES and 5.13 mV at the latch over 30 samples, again on draws of their own. A forced decision after a time-out was not needed and was not built.
 
-**Timestep too small in a balanced decision.** The bisection runs first allowed 5 ns steps through their 100 ns of sampling. A balanced latch then moved slowly enough for 0.45 ns steps, and the step that met its regeneration stopped ngspice at ss with a timestep too small on vrefp. Where it did not stop, the long steps shortened the apparent wait (RDY 15.6 instead of 16.4 to 16.5 ns at 11|12). Fix: steps of at most 0.2 ns in those runs, about 2 s more per conversion.
+**Timestep too small in a balanced decision.** The bisection runs first allowed 5 ns steps through their 100 ns of sampling. A balanced latch then moved slowly enough for 0.45 ns steps, and the step that met its regeneration stopped ngspice at ss with a timestep too small on vrefp. Where it did not stop, the long steps shortened the apparent wait (RDY 15.6 instead of 16.4 to 16.5 ns at 11|12). Fix: steps of at most 0.2 ns in those runs, about 2 s more per conversion. After the latch's output reset was made 4 um wide, one run of the 7|8 bisection at ff stopped the same way at 0.2 ns, and the steps are now held to 0.1 ns.
+
+**The LSB took the decision of bit 1 at ff, 85 C and 1.32 V.** The bin centres of codes 13 and 14 read 12 and 15 with RDY 1.2 ns early, and the bin centre of code 1 read 0 (rdy bench of the quantizer's configuration at that corner, extracted: code_errors = 4; the 8|9 threshold lay beyond +0.75 LSB_q). Two causes were found in the waveforms. The armed nodes float low until their bit is armed, and their Metal2 tracks ran beside decided and beside the stack nodes of their own bit, 1.4 to 4.3 fF each out of 14 to 22 fF. During the decision of bit 2, armed1 rose to 0.66 V, so bit 1's stack took part of that decision and left bit1_p_b at 0.71 V, and armed0 then rose to 0.55 V in the next reset and kept the latch clock on through the decision of bit 1. Separately, the winning latch output was up to 4.8 mV short of the other when the clock refired, so each decision leaned towards the one before: the LSB thresholds after a decision for the N side moved up by 0.3 LSB_q against the MSB's. Attempts that failed: a bit taken only once decided is high, which orders the arming by logic, started its pull-down 0.14 ns after idle fell, and the latch reset cut it off at 0.6 to 1.0 V. A weak hold fed back from the bottom plate finished such a bit too slowly, a stack without the rise device charged the stored node back from the other rise node (codes of 0 and 15 only), and a 6 um output reset with 2 um fall-node resets cut the pull-down shorter still (wrong codes at ff). A PMOS joining the latch outputs during reset moved the thresholds by 0.3 LSB_q through its unequal coupling to the clock (2.67 against 2.42 fF). The clock device at the armed end of the arming stack let 0.46 V through. With the 4 um output reset alone and the old bottom-plate drivers, the quantizer was right at ff, 85 C and 1.32 V, but RDY beside the 5|6 threshold at ss grew to 13.8 ns and the modulator's transient stopped at ff with a timestep too small at 6.5 us and read 1.04 LSB of ramp error at ss_cold (hand runs of tran, each variant drawn and extracted, with the power-up below). Fix: the armed wires run between VSS shields, each arming stack has its clock and decided devices at the supply end, the latch's output reset is 4 um instead of 2 um, and the bottom-plate drivers' PMOS are 2.7 and 4 um instead of 0.9 and 1.5 um, so a lifted capacitor settles before the next decision. The same hand runs of tran read 0.044, 0.855, 0.972 and 0.050 LSB at tt, ss, ss_cold and ff; at ss_cold that is again one LSB on a group of clocks less the mean's share, which moves with every change of the quantizer's thresholds. At ff, 85 C and 1.32 V an unarmed node then stays below 0.25 V (armed0 below 0.08 V), the outputs are within 0.7 mV of each other at every refire, and the rdy bench gives no code error, with the 8|9 threshold at +0.56 LSB_q.
 
 ## Clock generator and logic
 
