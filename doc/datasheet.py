@@ -20,6 +20,7 @@ import tran  # noqa: E402
 from abeam import design, measure, modulator, ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ss_cold", "ff")
+QUANTIZER_CORNERS = CORNERS + ("ff_hot",)  # its configuration adds ff at 85 C and 1.32 V
 VDDD = {"tt": 1.2, "ss": 1.08, "ss_cold": 1.08, "ff": 1.32}
 
 # Where each bench's figure comes from.
@@ -103,16 +104,16 @@ def limit(row):
     return f"at most {number(row['max'])}{unit}"
 
 
-def corner_of(where):
+def corner_of(where, corners=CORNERS):
     """The corner of a value's place, such as 'ss_cold ramp=10n', 'tt sample 3' or 'tt, sigma of 30 samples'."""
     corner = re.split(r"[ ,]", where, maxsplit=1)[0]
-    if corner not in CORNERS:
+    if corner not in corners:
         raise DatasheetError(f"'{where}' names no corner")
     return corner
 
 
-def cell(values, corner):
-    places = {where: items for where, items in values.items() if corner_of(where) == corner}
+def cell(values, corner, corners=CORNERS):
+    places = {where: items for where, items in values.items() if corner_of(where, corners) == corner}
     conditions = [where for where in places if "=" in where]
     if conditions:
         return ", ".join(f"{number(places[where][0])} ({where.split(' ', 1)[1]})" for where in sorted(conditions))
@@ -229,13 +230,14 @@ def quantizer_table(run):
     """RDY and code errors of the quantizer's own configuration, whose rdy bench adds the bisections."""
     quantizer = run.parent / "quantizer"
     values = read_values(quantizer)
-    lines = ["| Quantizer alone, bin centres and inputs within 1 uV of four thresholds | " + " | ".join(CORNERS) + " |",
-             "|---" * (len(CORNERS) + 1) + "|"]
+    lines = ["| Quantizer alone, bin centres and inputs within 1 uV of four thresholds | "
+             + " | ".join(QUANTIZER_CORNERS) + " |", "|---" * (len(QUANTIZER_CORNERS) + 1) + "|"]
     for name, label in (("rdy_delay", "RDY after the end of sampling, worst (ns), limit 15"),
                         ("quantizer_codes", "conversions off their code or off the two codes beside a threshold")):
         if name not in values:
             raise DatasheetError(f"{quantizer} holds no figure of row {name}")
-        lines.append(f"| {label} | " + " | ".join(cell(values[name], corner) for corner in CORNERS) + " |")
+        lines.append(f"| {label} | " + " | ".join(cell(values[name], corner, QUANTIZER_CORNERS)
+                                                  for corner in QUANTIZER_CORNERS) + " |")
     return "\n".join(lines)
 
 

@@ -185,25 +185,25 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - S1
      - The drawn quantizer gave gross codes near a threshold. At ss, extracted, a sweep in 10 uV steps across the threshold 7|8 gave code 3 between runs of 7 and 8, because both latch outputs hung near 0.45 V, both rise nodes reached 0.85 V, and the idle detect and the bit stacks took that as a decision.
      - high
-     - The pull-downs of idle and of the six bit nodes end on the other side's rise node, so they conduct only once one side leads by an NMOS threshold, and a slow decision comes late with a code beside the threshold. The latch's tail went from 2 to 4 um and its cross-coupled NMOS pair from 2 by 0.5 um to 3.3 by 0.3 um, so a balanced latch regenerates in time. In the quantizer's configuration of the sign-off run of commit 89ae61f every bisection conversion gives a code beside its threshold and RDY is at most 8.2 / 13.3 / 11.7 / 5.2 ns (tt / ss / ss_cold / ff) against 15 ns. The offset row reads 1.87 mV sigma at VRES in the same run, with 5.13 mV at the latch.
+     - The pull-downs of idle and of the six bit nodes end on the other side's rise node, so they conduct only once one side leads by an NMOS threshold, and a slow decision comes late with a code beside the threshold. The latch's tail went from 2 to 4 um and its cross-coupled NMOS pair from 2 by 0.5 um to 3.3 by 0.3 um, so a balanced latch regenerates in time. In the quantizer's configuration of the sign-off run of commit 75bd50a every bisection conversion gives a code beside its threshold and RDY is at most 8.2 / 13.5 / 11.7 / 5.2 / 6.5 ns (tt / ss / ss_cold / ff / ff_hot) against 15 ns. The offset row reads 1.61 mV sigma at VRES in the same run, with 4.67 mV at the latch.
      - rdy in signoff/quantizer.toml at every corner, extracted: the bin centres and the thresholds 7|8, 11|12, 5|6 and 8|9 bisected to under 1 uV, both sides (rdy_delay, quantizer_codes); offset at tt
    * - S2
      - The sign-off took 317 to 341 CPU minutes, 70 % of it in tran and in agree, which repeated tran's ramp on transistors, so a 2-core machine could not finish it in 120 minutes.
      - high
-     - The agreement row reads tran's own run and agree is gone. The modulator's transient, the trim search and psr run at reltol 5e-4, which gave the same code after all 111 edges of tran at tt and ss_cold and the same ripple within 0.1 uV (reltol 1e-3 stopped tran with a timestep too small, doc/failures.md). DC segments end four clocks after lock, the offset deck is shorter, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration. The sign-off run of commit 89ae61f took 198 CPU minutes and 36.3 minutes of wall time on 8 cores, against 317 before and the 180 aimed at, and is listed as cpu_budget in signoff/pending.
+     - The agreement row reads tran's own run and agree is gone. The modulator's transient, the trim search and psr run at reltol 5e-4, which gave the same code after all 111 edges of tran at tt and ss_cold and the same ripple within 0.1 uV (reltol 1e-3 stopped tran with a timestep too small, doc/failures.md). DC segments end four clocks after lock, the offset deck is shorter, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration. The sign-off run of commit 89ae61f took 198 CPU minutes and 36.3 minutes of wall time on 8 cores, against 317 before and the 180 aimed at. The sign-off run of commit 75bd50a took 79 CPU minutes, and 41 minutes pinned to two cores, on a machine about 2.5 times as fast, so cpu_budget left signoff/pending.
      - /usr/bin/time of .ci/run on a clean clone; cpu_seconds of tran and psr at every corner
    * - S3
      - A still input makes events. The model's idle sweep gave 0.02 to 0.14 events per clock with noise, and one level in twenty made an event on every clock without noise at ss_cold.
      - high
-     - None yet. The quiet mode is a later part. tran now prints the events after lock of each DC segment on the transistors and the model's idle rates with and without noise at every corner, which gate nothing. In the sign-off run of commit 89ae61f no DC segment made an event after lock at any corner, and the model made 0.080 / 0.190 / 0.104 / 0.064 events per clock with noise and 0 / 0.050 / 0 / 0 without (tt / ss / ss_cold / ff); at ss one level in twenty made an event on every clock without noise.
+     - None yet. The quiet mode is a later part. tran now prints the events after lock of each DC segment on the transistors and the model's idle rates with and without noise at every corner, which gate nothing. In the sign-off run of commit 75bd50a the 0.6 V segment made 2 events after lock at ss and no other segment made any, and the model made 0.154 / 0.199 / 0.129 / 0.160 events per clock with noise and 0 / 0.050 / 0 / 0.100 without (tt / ss / ss_cold / ff); at ss one level in twenty and at ff two made an event on every clock without noise.
      - tran at every corner (events_after_lock_060, _105, _015, idle_event_rate, idle_event_rate_noiseless)
    * - S7
      - The model held one gain and one offset over the whole range and thresholds measured to 0.25 LSB_q, so the transistors read one LSB lower than the model on many clocks above mid-scale.
      - medium
-     - The model carries G_S with its bow k_S, G_D and the tracking gain G_T apart, the measured weights of bits 5 and 6, and six thresholds bisected to 1/32 LSB_q on the extracted quantizer. In the sign-off run of commit 89ae61f code_diff_lsb is 0 / 1 / 1 / 0 and the mean difference 0 / +0.057 / -0.037 / 0 LSB (tt / ss / ss_cold / ff).
+     - The model carries G_S with its bow k_S, G_D and the tracking gain G_T apart, the measured weights of bits 5 and 6, and six thresholds bisected to 1/32 LSB_q on the extracted quantizer. In the sign-off run of commit 75bd50a code_diff_lsb is 0 / 1 / 1 / 0 and the mean difference 0 / +0.057 / -0.019 / 0 LSB (tt / ss / ss_cold / ff).
      - tran at every corner (code_diff_lsb, mean_diff_lsb, search_diff_lsb)
    * - 28
-     - With the bow k_S in the model, SNDR at ss fell from 55.0 to 50.8 dB (sign-off run of commit 89ae61f), under the 52 dB stretch. The same parameters with k_S at zero gave 56.5 dB.
+     - With the bow k_S in the model, SNDR at ss is 51.5 dB (sign-off run of commit 75bd50a), under the 52 dB stretch, against 55.0 dB without it in an earlier run. The same parameters with k_S at zero gave 56.5 dB.
      - medium
      - None yet. Whether the transistors bow as much is checked by tran only up to code 102 of the ramp and at the three DC segments. Listed as sndr_stretch in signoff/pending.
      - model at ss (sndr_db); tran (mean_diff_lsb)

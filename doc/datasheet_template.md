@@ -47,7 +47,7 @@ Each row of the specification and of the design's own budgets, at each corner. A
 
 {{ROWS}}
 
-In the modulator's configuration the rdy bench converts the bin centres. The drawn quantizer's own configuration runs the same extracted netlist through the bin centres and through inputs bisected to within 1 uV of the thresholds 7|8, 11|12, 5|6 and 8|9, on both sides, where a slow decision must still give one of the two codes beside the threshold.
+In the modulator's configuration the rdy bench converts the bin centres. The drawn quantizer's own configuration runs the same extracted netlist through the bin centres and through inputs bisected to within 1 uV of the thresholds 7|8, 11|12, 5|6 and 8|9, on both sides, where a slow decision must still give one of the two codes beside the threshold. It adds the corner ff_hot (ff, 1.32 V, 85 C, bcs passives).
 
 {{QUANTIZER}}
 
@@ -99,6 +99,6 @@ With a -3 dBFS tone near 300 kHz, the model's events carry {{MEAN_STEP}} LSB on 
 
 ## Area and layout
 
-The residue quantizer is drawn. It measures 171.4 um by 118.9 um (20,384 um2), with 902 fF of extracted wiring, and passes DRC and LVS. The other blocks are schematics with estimated wire loads.
+The residue quantizer is drawn. It measures 171.4 um by 122.0 um (20,915 um2), with 972 fF of extracted wiring, and passes DRC and LVS. The other blocks are schematics with estimated wire loads.
 
 ![Drawn residue quantizer](quantizer_layout.png)
