@@ -136,7 +136,7 @@ The entries below come from an 18-clock deck of the whole modulator (power-up, t
 
 **Timestep too small in a balanced decision.** The bisection runs first allowed 5 ns steps through their 100 ns of sampling. A balanced latch then moved slowly enough for 0.45 ns steps, and the step that met its regeneration stopped ngspice at ss with a timestep too small on vrefp. Where it did not stop, the long steps shortened the apparent wait (RDY 15.6 instead of 16.4 to 16.5 ns at 11|12). Fix: steps of at most 0.2 ns in those runs, about 2 s more per conversion. After the latch's output reset was made 4 um wide, one run of the 7|8 bisection at ff stopped the same way at 0.2 ns, and the steps are now held to 0.1 ns.
 
-**The LSB took the decision of bit 1 at ff, 85 C and 1.32 V.** The bin centres of codes 13 and 14 read 12 and 15 with RDY 1.2 ns early, and the bin centre of code 1 read 0 (rdy bench of the quantizer's configuration at that corner, extracted: code_errors = 4; the 8|9 threshold lay beyond +0.75 LSB_q). Two causes were found in the waveforms. The armed nodes float low until their bit is armed, and their Metal2 tracks ran beside decided and beside the stack nodes of their own bit, 1.4 to 4.3 fF each out of 14 to 22 fF. During the decision of bit 2, armed1 rose to 0.66 V, so bit 1's stack took part of that decision and left bit1_p_b at 0.71 V, and armed0 then rose to 0.55 V in the next reset and kept the latch clock on through the decision of bit 1. Separately, the winning latch output was up to 4.8 mV short of the other when the clock refired, so each decision leaned towards the one before: the LSB thresholds after a decision for the N side moved up by 0.3 LSB_q against the MSB's. Attempts that failed: a bit taken only once decided is high, which orders the arming by logic, started its pull-down 0.14 ns after idle fell, and the latch reset cut it off at 0.6 to 1.0 V. A weak hold fed back from the bottom plate finished such a bit too slowly, a stack without the rise device charged the stored node back from the other rise node (codes of 0 and 15 only), and a 6 um output reset with 2 um fall-node resets cut the pull-down shorter still (wrong codes at ff). A PMOS joining the latch outputs during reset moved the thresholds by 0.3 LSB_q through its unequal coupling to the clock (2.67 against 2.42 fF). The clock device at the armed end of the arming stack let 0.46 V through. With the 4 um output reset alone and the old bottom-plate drivers, the quantizer was right at ff, 85 C and 1.32 V, but RDY beside the 5|6 threshold at ss grew to 13.8 ns and the modulator's transient stopped at ff with a timestep too small at 6.5 us and read 1.04 LSB of ramp error at ss_cold (hand runs of tran, each variant drawn and extracted, with the power-up below). Fix: the armed wires run between VSS shields, each arming stack has its clock and decided devices at the supply end, the latch's output reset is 4 um instead of 2 um, and the bottom-plate drivers' PMOS are 2.7 and 4 um instead of 0.9 and 1.5 um, so a lifted capacitor settles before the next decision. The same hand runs of tran read 0.044, 0.855, 0.972 and 0.050 LSB at tt, ss, ss_cold and ff; at ss_cold that is again one LSB on a group of clocks less the mean's share, which moves with every change of the quantizer's thresholds. At ff, 85 C and 1.32 V an unarmed node then stays below 0.25 V (armed0 below 0.08 V), the outputs are within 0.7 mV of each other at every refire, and the rdy bench gives no code error, with the 8|9 threshold at +0.56 LSB_q.
+**The LSB took the decision of bit 1 at ff, 85 C and 1.32 V.** The bin centres of codes 13 and 14 read 12 and 15 with RDY 1.2 ns early, and the bin centre of code 1 read 0 (rdy bench of the quantizer's configuration at that corner, extracted: code_errors = 4; the 8|9 threshold lay beyond +0.75 LSB_q). Two causes were found in the waveforms. The armed nodes float low until their bit is armed, and their Metal2 tracks ran beside decided and beside the stack nodes of their own bit, 1.4 to 4.3 fF each out of 14 to 22 fF. During the decision of bit 2, armed1 rose to 0.66 V, so bit 1's stack took part of that decision and left bit1_p_b at 0.71 V, and armed0 then rose to 0.55 V in the next reset and kept the latch clock on through the decision of bit 1. Separately, the winning latch output was up to 4.8 mV short of the other when the clock refired, so each decision leaned towards the one before: the LSB thresholds after a decision for the N side moved up by 0.3 LSB_q against the MSB's. Attempts that failed: a bit taken only once decided is high, which orders the arming by logic, started its pull-down 0.14 ns after idle fell, and the latch reset cut it off at 0.6 to 1.0 V. A weak hold fed back from the bottom plate finished such a bit too slowly, a stack without the rise device charged the stored node back from the other rise node (codes of 0 and 15 only), and a 6 um output reset with 2 um fall-node resets cut the pull-down shorter still (wrong codes at ff). A PMOS joining the latch outputs during reset moved the thresholds by 0.3 LSB_q through its unequal coupling to the clock (2.67 against 2.42 fF). The clock device at the armed end of the arming stack let 0.46 V through. With the 4 um output reset alone and the old bottom-plate drivers, the quantizer was right at ff, 85 C and 1.32 V, but RDY beside the 5|6 threshold at ss grew to 13.8 ns and the modulator's transient stopped at ff with a timestep too small at 6.5 us and read 1.04 LSB of ramp error at ss_cold (hand runs of tran, each variant drawn and extracted, with the power-up below). Fix: the armed wires run between VSS shields, each arming stack has its clock and decided devices at the supply end, the latch's output reset is 4 um instead of 2 um, and the bottom-plate drivers' PMOS are 2.7 and 4 um instead of 0.9 and 1.5 um, so a lifted capacitor settles before the next decision. The same hand runs of tran read 0.044, 0.855, 0.972 and 0.050 LSB at tt, ss, ss_cold and ff; at ss_cold that is again one LSB on a group of clocks less the mean's share, which moves with every change of the quantizer's thresholds. In a sweep of 39 inputs across the thresholds 8|9, 0|1 and 7|8 at ff, 85 C and 1.32 V (hand run on the extracted netlist), an armed node then stays below 0.25 V until the bit before it is set and below 0.34 V until the latch resets (armed0 below 0.08 V), the outputs are within 0.7 mV of each other at every refire, and a lifted bottom plate is within 0.34 mV of its end, referred to the top plate, 0.2 ns after the next clock edge. The rdy bench of the sign-off run of commit 75bd50a gives no code error at that corner, with the 8|9 threshold at +0.56 LSB_q.
 
 ## Clock generator and logic
 
