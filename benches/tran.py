@@ -1,5 +1,10 @@
-"""Search-and-ramp bench of the whole modulator on transistors, and the model on the same input."""
+"""Search-and-ramp bench of the whole modulator on transistors, and the model on the same input.
 
+With --bottom, the segment before the reset of the 0.15 V segment holds VIN at 0.1 V, the bottom of
+the input range, for 30 clocks instead of 1.12 V for 6, and the bench runs the transistors alone.
+"""
+
+import argparse
 import pathlib
 import sys
 
@@ -20,6 +25,11 @@ RAMP_CLOCKS = 24
 RAMP_STEP = 4 * design.LSB
 DC_INPUTS = (0.6, 1.05, 0.15)
 ABOVE_RANGE = 1.12
+
+# The ramp after a still input at the bottom of the range: the code comes down from 1.05 V at 5 LSB
+# per clock and rests at 0 for the last of the 30 clocks before the reset.
+BOTTOM = 0.1
+BOTTOM_CLOCKS = 30
 SAMPLE_AFTER_EDGE = 15e-9
 
 # The whole modulator's transient runs at reltol 5e-4, which gave the same code after every
@@ -39,12 +49,13 @@ def edge(index):
     return FIRST_EDGE + index * T
 
 
-def schedule():
+def schedule(before=ABOVE_RANGE, before_clocks=ABOVE_RANGE_CLOCKS):
     """Input, reset and the clocks of each segment, as edge indices.
 
     Each reset falls 20 ns after the last counted edge, once its code has been sampled, while
     VIN moves to the next level, and rises a clock later, so the logic sees the release at the
-    following edge.
+    following edge. VIN moves to before after the 1.05 V segment and stays there for
+    before_clocks.
     """
     vin = [(0.0, DC_INPUTS[0])]
     reset = modulator.reset_start()
@@ -62,8 +73,8 @@ def schedule():
         index = release + SEGMENT_CLOCKS - 1
         if level == 1.05:
             at = edge(index) + 12e-9
-            vin += [(at, level), (at + 5e-9, ABOVE_RANGE)]
-            above = list(range(index + 1, index + 1 + ABOVE_RANGE_CLOCKS))
+            vin += [(at, level), (at + 5e-9, before)]
+            above = list(range(index + 1, index + 1 + before_clocks))
             index = above[-1]
     ramp_start = edge(index) + design.CLOCK_HIGH - design.TAU_D
     ramp_top = ramp_start + RAMP_CLOCKS * T
@@ -74,6 +85,9 @@ def schedule():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bottom", action="store_true", help="VIN at the bottom of the range before the ramp's reset; transistors alone")
+    bottom = parser.parse_args().bottom
     settings = ngspice.environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     details = {}
@@ -81,7 +95,7 @@ def main():
     ngspice.note(f"trim: code {code}, G_total {total:.4f}; " + "; ".join(f"{c}: G_S {g[0]:.4f} G_A {g[1]:.3f}" for c, g in gains.items()))
 
     # TRANSISTORS
-    vin, reset, segments, above, ramp_edges = schedule()
+    vin, reset, segments, above, ramp_edges = schedule(BOTTOM, BOTTOM_CLOCKS) if bottom else schedule()
     last = ramp_edges[-1] + 1
     stop = edge(last) + SAMPLE_AFTER_EDGE + 1e-9
     clock = modulator.clock_edges(last + 1, FIRST_EDGE)
@@ -105,6 +119,13 @@ def main():
     figures["digital_power_uw"] = power["digital_power"] * 1e6
     figures["trim_code"] = code
     transistor_seconds = ngspice.cpu_seconds()
+    if bottom:
+        figures = {name: figures[name] for name in ("lock_clocks", "ramp_error_lsb", "static_offset_lsb", "ramp_offset_lsb", "trim_code")}
+        figures["code_at_bottom"] = run.codes[above[-1]]
+        figures["cpu_seconds"] = transistor_seconds
+        figures["cpu_per_clock"] = measure.per_clock(transistor_seconds, last + 1)
+        ngspice.report(figures)
+        return
 
     # MODEL ON THE SAME INPUT
     # Parameters from block runs at the corner, with this bench's own trim search. The model
@@ -172,7 +193,7 @@ def evaluate(run, segments, above, ramp_edges):
     ngspice.note("ramp errors: " + " ".join(f"{error - ramp_offset:+.2f}" for error in errors))
 
     above_codes = [run.codes[index] for index in above]
-    ngspice.note(f"above range: codes {above_codes}")
+    ngspice.note(f"segment before the ramp's reset: codes {above_codes}")
     figures.update({
         "lock_clocks": max(locks), "ramp_error_lsb": worst,
         "static_offset_lsb": offset, "ramp_offset_lsb": ramp_offset,

@@ -108,12 +108,18 @@ XMTOP TOP JOIN_B VRES VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u 
 XMPARK TOP PARK_B VCM VCM sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.2 kOhm at ss_cold, parks 556 fF within the update
 
 * INPUT CAPACITOR
-XCS1 TOP SAMPLE dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the DAC see one gain
-XCS2 TOP SAMPLE dac_unit64
-XMSIN SAMPLE TRACK VIN VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ VIN spans 0.1 to 1.1 V; long channel keeps mid-range on at ss_cold
-XMSIP SAMPLE TRACK_B VIN VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.5 kOhm at mid-range and ss_cold, input pole above 300 MHz
-XMSCN SAMPLE UPDATE VCM VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ parks C_S on VCM to 0.03 % within the update at ss_cold; its error scales with VIN - VCM
-XMSCP SAMPLE UPDATE_B VCM VDDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ same as the NMOS
+* C_S is two halves. In the update their bottoms take VREFP and VREFN, whose mean is VCM, through
+* switches with full overdrive, so C_S's charge reaches TOP as fast as the DAC's while the park
+* switch holds TOP on VCM. A bottom parked on VCM moved slowly at 1.08 V, and TOP was left off VCM
+* by an amount that bent with VIN.
+XCS1 TOP SAMPLE_P dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the DAC see one gain; this half parks on VREFP
+XCS2 TOP SAMPLE_N dac_unit64 $ this half parks on VREFN
+XMSINP SAMPLE_P TRACK VIN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half the input switch for half of C_S; VIN spans 0.1 to 1.1 V and the long channel keeps mid-range on at ss_cold
+XMSIPP SAMPLE_P TRACK_B VIN VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 3 kOhm with the NMOS at mid-range and ss_cold, input pole above 300 MHz
+XMSINN SAMPLE_N TRACK VIN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as for the other half
+XMSIPN SAMPLE_N TRACK_B VIN VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as for the other half
+XMSCP SAMPLE_P UPDATE_B VREFP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice bit 6's stacked pair for 64 units; 4 and 12 um bent the static transfer more at ss_cold
+XMSCN SAMPLE_N UPDATE VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full VDDD overdrive at 0.1 V, half the PMOS as in the DAC's bits
 
 * BINARY DAC
 XC6 TOP BOT6 dac_unit64
@@ -157,7 +163,8 @@ XDEC VCM VSS cap_cmim w=18u l=18u $ 0.5 pF holds VCM while the park switch draws
 * WIRE ESTIMATES
 CW1 VRES VSS 8f $ wire estimate, hold node to A1 and the hold capacitors
 CW2 TOP VSS 12f $ wire estimate, shared top plate across the array
-CW3 SAMPLE VSS 4f $ wire estimate
+CW3 SAMPLE_P VSS 4f $ wire estimate
+CW3B SAMPLE_N VSS 4f $ wire estimate
 CW4 HOLD_P VSS 3f $ wire estimate
 CW5 HOLD_N VSS 3f $ wire estimate
 .ends feedback_dac

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, rows 28 to 30 from the work that answered them, and row 31 from the quantizer at ff, 85 C and 1.32 V.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, rows 28 to 30 from the work that answered them, row 31 from the quantizer at ff, 85 C and 1.32 V, and row 32 from the ramp after an input at the bottom of the range.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - high
      - Shielded armed wires, arming gates at the supply end, 4 um output reset, wider driver PMOS.
      - rdy at ff_hot
+   * - 32
+     - At ss_cold the static transfer bent 0.41 LSB: C_S's bottom, parked on VCM, lagged the DAC's.
+     - high
+     - C_S's halves park on VREFP and VREFN through full-overdrive switches.
+     - tran_bottom at ss_cold; tran at every corner
