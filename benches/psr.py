@@ -43,9 +43,11 @@ def main():
     reset = modulator.reset_start() + [(FIRST_EDGE + 30e-9, 0.0), (FIRST_EDGE + 30.2e-9, "{vddd}")]
     vin = [(0.0, design.VCM), (step_at, design.VCM), (step_at + 1e-9, design.VCM + VIN_STEP)]
     ripple = f"sin(0 {RIPPLE} {RIPPLE_FREQUENCY:.6g} {ripple_start:.6g})"
+    # The transient takes tran's first step of 0.2 ns. With 0.5 ns it stopped with a timestep too
+    # small at ff as the timer ended PHI1E in the first clock.
     body = (ngspice.top_level(folder)
             + modulator.fixture(modulator.source_text(vin), modulator.source_text(clock), modulator.source_text(reset), code, ripple)
-            + modulator.transient(stop, 0.5e-9) + modulator.run(["v(vin)", "v(xdut.vres)"], RELTOL)
+            + modulator.transient(stop) + modulator.run(["v(vin)", "v(xdut.vres)"], RELTOL)
             + f"meas tran vin_before avg v(vin) from={step_at - 100e-9:.6g} to={step_at:.6g}\n"
             + f"meas tran vin_after avg v(vin) from={step_at + 200e-9:.6g} to={step_at + 300e-9:.6g}\n"
             + "set wr_singlescale\nwrdata psr.txt v(xdut.vres)\n.endc\n")

@@ -44,6 +44,8 @@ Each entry is a failure met while the circuit was built and closed over its corn
 
 **xtrtol = 5 stopped the modulator.** It saved about a sixth of the time points, but at ff the run stopped 0.63 us after the first clock with a timestep too small, and at tt it stopped in a close StrongARM decision. Fix: xtrtol stays at 3, with steps of up to 2 ns in the quiet stretches.
 
+**The ripple bench stopped at ff once C_S parked on the references.** In the sign-off run of commit 3ace0e9, psr at ff stopped with a timestep too small at 2.0129 us, as the timer ended PHI1E in the first clock; tran at ff and psr at the other corners ran. Its transient started from a 0.5 ns step where tran takes 0.2 ns. Fix: psr takes tran's 0.2 ns, which ran at all four corners with the same ripple within 5 uV (0.846 / 0.793 / 0.731 / 0.888 mV, tt / ss / ss_cold / ff, `signoff sim` on the fixed tree). reltol 3e-4 and a 1 ns largest step also passed the same instant in a hand run that stopped at 2.2 us.
+
 **vntol = 1e-5 changed close decisions at ss_cold.** The 63/64 alternation of the 0.6 V segment became a steady 63, so the DC decisions depend on the Newton tolerance. Not adopted.
 
 The entries below come from an 18-clock deck of the whole modulator (power-up, the search from reset at 0.6 V, then a ramp of 4 LSB per clock), run in plain ngspice at tt with trim code 1 unless named. Its reference took 69,976 Newton iterations over 13,684 time points and 5,646 rejected ones. Iterations are quoted because the CPU seconds of one run varied by 20 % with the load of the machine.
