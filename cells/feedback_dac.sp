@@ -108,10 +108,10 @@ XMTOP TOP JOIN_B VRES VCM sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u 
 XMPARK TOP PARK_B VCM VCM sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1.2 kOhm at ss_cold, parks 556 fF within the update
 
 * INPUT CAPACITOR
-* C_S is two halves. In the update their bottoms take VREFP and VREFN, whose mean is VCM, through
-* switches with full overdrive, so C_S's charge reaches TOP as fast as the DAC's while the park
-* switch holds TOP on VCM. A bottom parked on VCM moved slowly at 1.08 V, and TOP was left off VCM
-* by an amount that bent with VIN.
+* C_S is two halves. In the update their bottoms take VREFP and VREFN through switches with full
+* overdrive, so C_S's charge reaches TOP as fast as the DAC's while the park switch holds TOP on
+* VCM. The conversion is then referred to the mean of VREFP and VREFN, and VCM must equal it: an
+* error in VCM shifts the conversion by about as much at the input.
 XCS1 TOP SAMPLE_P dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the DAC see one gain; this half parks on VREFP
 XCS2 TOP SAMPLE_N dac_unit64 $ this half parks on VREFN
 XMSINP SAMPLE_P TRACK VIN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half the input switch for half of C_S; VIN spans 0.1 to 1.1 V and the long channel keeps mid-range on at ss_cold

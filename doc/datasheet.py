@@ -26,6 +26,7 @@ VDDD = {"tt": 1.2, "ss": 1.08, "ss_cold": 1.08, "ff": 1.32}
 # Where each bench's figure comes from.
 SOURCES = {
     "tran": "transistors, extracted quantizer",
+    "tran_bottom": "transistors, extracted quantizer",
     "psr": "transistors, extracted quantizer",
     "gain": "schematic, extracted quantizer as load",
     "rdy": "extracted",

@@ -190,27 +190,27 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - S2
      - The sign-off took 317 to 341 CPU minutes, 70 % of it in tran and in agree, which repeated tran's ramp on transistors, so a 2-core machine could not finish it in 120 minutes.
      - high
-     - The agreement row reads tran's own run and agree is gone. The modulator's transient, the trim search and psr run at reltol 5e-4, which gave the same code after all 111 edges of tran at tt and ss_cold and the same ripple within 0.1 uV (reltol 1e-3 stopped tran with a timestep too small, doc/failures.md). DC segments end four clocks after lock, the offset deck is shorter, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration. The sign-off run of commit 89ae61f took 198 CPU minutes and 36.3 minutes of wall time on 8 cores, against 317 before and the 180 aimed at. The sign-off run of commit 75bd50a took 79 CPU minutes, and 41 minutes pinned to two cores, on a machine about 2.5 times as fast, so cpu_budget left signoff/pending.
+     - The agreement row reads tran's own run and agree is gone. The modulator's transient, the trim search and psr run at reltol 5e-4, which gave the same code after all 111 edges of tran at tt and ss_cold and the same ripple within 0.1 uV (reltol 1e-3 stopped tran with a timestep too small, doc/failures.md). DC segments end four clocks after lock, the offset deck is shorter, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration. The sign-off run of commit 89ae61f took 198 CPU minutes and 36.3 minutes of wall time on 8 cores, against 317 before and the 180 aimed at. The sign-off run of commit 75bd50a took 79 CPU minutes, and 41 minutes pinned to two cores, on a machine about 2.5 times as fast, so cpu_budget left signoff/pending. The sign-off run of commit ca8b446, with tran_bottom, took 91 CPU minutes, and 51.5 minutes pinned to two cores.
      - /usr/bin/time of .ci/run on a clean clone; cpu_seconds of tran and psr at every corner
    * - S3
      - A still input makes events. The model's idle sweep gave 0.02 to 0.14 events per clock with noise, and one level in twenty made an event on every clock without noise at ss_cold.
      - high
-     - None yet. The quiet mode is a later part. tran now prints the events after lock of each DC segment on the transistors and the model's idle rates with and without noise at every corner, which gate nothing. In the sign-off run of commit 75bd50a the 0.6 V segment made 2 events after lock at ss and no other segment made any, and the model made 0.154 / 0.199 / 0.129 / 0.160 events per clock with noise and 0 / 0.050 / 0 / 0.100 without (tt / ss / ss_cold / ff); at ss one level in twenty and at ff two made an event on every clock without noise.
+     - None yet. The quiet mode is a later part. tran now prints the events after lock of each DC segment on the transistors and the model's idle rates with and without noise at every corner, which gate nothing. In the sign-off run of commit ca8b446 the 0.6 V segment made 2 events after lock at ss and no other segment made any, and the model made 0.164 / 0.188 / 0.129 / 0.166 events per clock with noise and 0.010 / 0.050 / 0 / 0.053 without (tt / ss / ss_cold / ff); without noise one level in twenty made events at tt and ss and two at ff.
      - tran at every corner (events_after_lock_060, _105, _015, idle_event_rate, idle_event_rate_noiseless)
    * - S7
      - The model held one gain and one offset over the whole range and thresholds measured to 0.25 LSB_q, so the transistors read one LSB lower than the model on many clocks above mid-scale.
      - medium
-     - The model carries G_S with its bow k_S, G_D and the tracking gain G_T apart, the measured weights of bits 5 and 6, and six thresholds bisected to 1/32 LSB_q on the extracted quantizer. In the sign-off run of commit 75bd50a code_diff_lsb is 0 / 1 / 1 / 0 and the mean difference 0 / +0.057 / -0.019 / 0 LSB (tt / ss / ss_cold / ff).
+     - The model carries G_S with its bow k_S, G_D and the tracking gain G_T apart, the measured weights of bits 5 and 6, and six thresholds bisected to 1/32 LSB_q on the extracted quantizer. In the sign-off run of commit ca8b446 code_diff_lsb and the mean difference are 0 at every corner. At ss the search of the 0.6 V segment differs by 64, because that input lies on the DAC level of code 64 and the first decision is a toss.
      - tran at every corner (code_diff_lsb, mean_diff_lsb, search_diff_lsb)
    * - 28
      - With the bow k_S in the model, SNDR at ss is 51.5 dB (sign-off run of commit 75bd50a), under the 52 dB stretch, against 55.0 dB without it in an earlier run. The same parameters with k_S at zero gave 56.5 dB.
      - medium
-     - None yet. Whether the transistors bow as much is checked by tran only up to code 102 of the ramp and at the three DC segments. Listed as sndr_stretch in signoff/pending.
+     - The bow came from the hold node (row 32). With C_S parked on the references k_S is -3.9e-4 per volt at ss, and SNDR is 56.1 dB in the sign-off run of commit ca8b446.
      - model at ss (sndr_db); tran (mean_diff_lsb)
    * - 29
      - Through an update the hold node's gain is 2.3 to 3.7 % below its tracking gain at ss and ss_cold, while the trim search measures the tracking gain, so the loop gain through an update is about 0.975 at ss and 0.957 at ss_cold.
      - medium
-     - None yet. It belongs to the work on the loop gain over temperature. Listed as update_loop_gain in signoff/pending.
+     - None yet. It belongs to the work on the loop gain over temperature. With C_S parked on the references the gap is 1.9 % at ss and 2.9 % at ss_cold (the model bench run by hand at both corners on commit 898ab17, the same circuit). Listed as update_loop_gain in signoff/pending.
      - the model's hold-node run (input_gain against hold_gain)
    * - 30
      - The rdy bench's bisections start each run from zero, and the half-step midpoint charges with a time constant near 30 ns, so at ss it sits at 0.570 V of 0.600 V when sampling ends. The thresholds that it bisects lie 0.01 to 0.03 LSB_q from the settled ones.

@@ -14,20 +14,21 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit 75bd50a, 2026-12-22; later commits change documents only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents and one netlist comment only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Lock from reset (worst of 0.6, 1.05, 0.15 V) | 16 clocks | 9 | 9 | 9 | 9 | transistors | tran |
-| Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.85 | 0.97 | 0.05 | transistors | tran |
-| Static offset that ramp_error removes | 1.5 LSB (design budget) | -0.33 | -0.58 | -0.33 | -0.33 | transistors | tran |
+| Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.04 | 0.04 | 0.04 | transistors | tran |
+| Ramp error after 30 clocks at 0.1 V, the bottom of the range, before the ramp's reset | 1 LSB at ss_cold | - | - | 0.04 | - | transistors | tran_bottom |
+| Static offset that ramp_error removes | 1.5 LSB (design budget) | -0.33 | -0.42 | -0.33 | -0.33 | transistors | tran |
 | Code and events with VIN at 1.12 V, above full scale | 127, 0 events | 127, 0 | 127, 0 | 127, 0 | 127, 0 | transistors | tran |
 | Events after lock in the three DC segments | none set | 0 | 2 | 0 | 0 | transistors | tran |
-| Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 150 uW | 141 uW | 90 uW | 153 uW | transistors | tran |
-| SNDR, -1 dBFS tone at 98.9 kHz, 350 kHz band | 48 dB at ss (stretch 52) | - | 51.5 dB | - | - | model | model |
-| Model against transistors on the counted ramp clocks, largest | 1 LSB | 0 | 1 | 1 | 0 | model, transistors | tran |
-| Model against transistors, mean difference | none set | 0 | +0.057 | -0.019 | 0 | model, transistors | tran |
-| Idle events per clock, DC inputs over one LSB, with and without noise | none set | 0.154, 0 | 0.199, 0.050 | 0.129, 0 | 0.160, 0.100 | model | tran |
+| Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 152 uW | 143 uW | 92 uW | 154 uW | transistors | tran |
+| SNDR, -1 dBFS tone at 98.9 kHz, 350 kHz band | 48 dB at ss (stretch 52) | - | 56.1 dB | - | - | model | model |
+| Model against transistors on the counted ramp clocks, largest | 1 LSB | 0 | 0 | 0 | 0 | model, transistors | tran |
+| Model against transistors, mean difference | none set | 0 | 0 | 0 | 0 | model, transistors | tran |
+| Idle events per clock, DC inputs over one LSB, with and without noise | none set | 0.164, 0.010 | 0.188, 0.050 | 0.129, 0 | 0.166, 0.053 | model | tran |
 | Event reduction, -3 dBFS tone at 299 kHz | 2.5 at tt (stretch) | 2.88 | - | - | - | model | events |
 | Supply ripple, peak-to-peak of the held residue at the input | 1 mV | 0.85 mV | 0.79 mV | 0.73 mV | 0.89 mV | transistors | psr |
 | Pre-amplifier gain at the chosen code | 3.6 to 4.4 | 3.85 | 3.97 | 3.85 | 4.10 | schematic, extracted quantizer as load | gain |
@@ -36,25 +37,25 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 | RDY after the end of sampling, bin centres and inputs within 1 uV of four thresholds | 15 ns | 8.2 ns | 13.5 ns | 11.7 ns | 5.2 ns | extracted | rdy (quantizer) |
 | RDY after the end of sampling, bin centres | 15 ns | 7.1 ns | 11.5 ns | 10.1 ns | 4.6 ns | extracted | rdy (modulator) |
 | Quantizer codes off ideal, or off the two codes beside a threshold | 0 | 0 | 0 | 0 | 0 | extracted | rdy (both) |
-| Hold-node memory m, worse step direction | 1.5 % (design budget) | -0.16 % | +0.32 % | -0.61 % | +0.49 % | schematic | memory |
+| Hold-node memory m, worse step direction | 1.5 % (design budget) | -0.23 % | -0.20 % | -0.84 % | +0.46 % | schematic | memory |
 | Hold-node drift over the 16-clock refresh interval | 0.1 LSB (design budget) | 0.006 | 0.003 | 0.005 | 0.015 | schematic | leakage |
 | Bias settling after a 10 ns / 100 us VDDA ramp | 5 us | 1.09 / 0 us | 1.10 / 0 us | 1.19 / 0 us | 1.09 / 0 us | schematic | startup |
 | Offset at VRES, pre-amplifier and latch, 30 samples at tt | 2.5 mV sigma | 1.61 mV | - | - | - | schematic, extracted latch, mismatch | offset |
-| DAC step from code 63 to 64 less 1 LSB, 10 samples at tt | 0.5 LSB (design budget) | -0.13 to +0.14 | - | - | - | schematic, mismatch | carry |
-| Memory with mismatch, 10 samples at tt | 1.5 % (design budget) | -0.71 to -0.11 % | - | - | - | schematic, mismatch | carry |
+| DAC step from code 63 to 64 less 1 LSB, 10 samples at tt | 0.5 LSB (design budget) | -0.22 to +0.11 | - | - | - | schematic, mismatch | carry |
+| Memory with mismatch, 10 samples at tt | 1.5 % (design budget) | -0.61 to +0.12 % | - | - | - | schematic, mismatch | carry |
 | Logic bench failures, unknown outputs after reset, restart errors | 0 | 0, 0, 0 | - | - | - | RTL in the model, RTL | logic, reset |
 | Routed logic: worst slack over slow and fast with 5 % derate, violations | 0 ns, 0 | 0.123 ns, 0 | - | - | - | routed logic | flow |
 
-Three planted faults were caught in the same run: a start-up pull-down wired to VBN (bias_startup), bit 5 of the feedback DAC built of 16 units instead of 32 (sndr, 23.2 dB against 48, since the model reads the unit counts from the netlist) and the step clipped at 4 instead of 5 (logic_bench, 2222 failures). The quantizer's configuration catches the fourth, a missing via on the N array's bottom plates, by LVS.
+Three planted faults were caught in the same run: a start-up pull-down wired to VBN (bias_startup), bit 5 of the feedback DAC built of 16 units instead of 32 (sndr, 23.6 dB against 48, since the model reads the unit counts from the netlist) and the step clipped at 4 instead of 5 (logic_bench, 2222 failures). The quantizer's configuration catches the fourth, a missing via on the N array's bottom plates, by LVS.
 
 Margins under 20 % and what sets them:
-- Ramp error at ss_cold is 0.028 LSB inside its limit and at ss 15 %. Every ramp input lies 0.1 LSB from a threshold, so a shift of 0.1 LSB moves several codes by one LSB together: six near the top of the ramp at ss, and six near the top and six on the way down at ss_cold. The figure is then that LSB less the mean's share, and it moves with every change of the quantizer's thresholds or of the input's history: hand runs of tran at ss_cold on variants of the quantizer read 0.97 to 1.04 LSB (doc/failures.md).
-- The model's agreement is at its limit at ss and ss_cold. Three codes near the top of the ramp at ss, and five there and six on the way down at ss_cold, differ by one LSB, with mean differences of +0.057 and -0.019 LSB. The search clocks agree exactly at every corner.
+- Every ramp input lies about 0.1 LSB from a threshold, so the ramp rows move a code by one LSB where the input path's error changes by 0.1 LSB along the ramp. No code moves at any corner in this run (0.036 to 0.042 LSB, and 0.038 LSB after the input rested at 0.1 V). Before C_S parked on the references, the hold node's static transfer bent by 0.41 LSB at ss_cold, and the same rows read 0.97 and 0.99 LSB (doc/failures.md). With the code walked from 8 to 120 and back and VIN at each code's level, it now bends by 0.10 LSB at ss_cold, 0.09 at ss, 0.02 at tt and 0.03 at ff, peak to peak about its best line, in a hand deck with the schematic hold node; no CI bench measures that transfer.
+- The search clocks of the 0.6 V segment at ss differ by 64 between the model and the transistors: that input lies exactly on the DAC level of code 64, so the first decision is a toss, and the transistors settle at 64 where the model settles at 63. The counted ramp clocks agree exactly at every corner.
 - Supply ripple at ff is 11 % inside its limit. The coupling is A1's gate-drain capacitance to its resistively loaded drains, 5.2 fF, and the hold gain is lowest at ff (G_S = 0.244), which raises the figure referred to the input.
 - RDY at ss is 1.5 ns (10 %) inside its limit for inputs within 1 uV of a threshold, where the balanced latch takes about 2 ns longer than at a bin centre. The figure grows without bound as the input nears the threshold, so it moves by a few tenths of a nanosecond with where the last steps of the bisection land.
 - The routed logic's worst slack is 0.123 ns, hold between the reset synchroniser's two flip-flops at the fast corner, where the flow aims at a small positive hold margin.
 
-The SNDR of the model at ss is 51.5 dB, below the 52 dB stretch (55.0 dB in the sign-off run of c831581), because the model carries the bow of the hold node that its hold-node run measures (k_S = -2.6e-3 per volt at ss). With k_S at zero the same parameters give 56.5 dB. In this run the 0.6 V segment at ss made two events after lock, where the run of 89ae61f made none: a still input near a threshold makes events, which only the quiet mode will stop. The transistors are compared with the model up to code 102 of the ramp and at the three DC segments, where the mean difference stays under 0.06 LSB.
+The SNDR of the model at ss is 56.1 dB, above the 52 dB stretch. The bow of the hold node that the model's hold-node run measures is now k_S = -3.9e-4 per volt at ss, against -2.6e-3 before C_S parked on the references, when the model read 51.5 dB. The 0.6 V segment at ss made two events after lock, as in the run of 75bd50a: a still input near a threshold makes events, which only the quiet mode will stop. The transistors are compared with the model up to code 102 of the ramp and at the three DC segments. C_S parks on VREFP and VREFN, so the conversion is referred to their mean and VCM must equal it: with VCM 10 mV high a hand run of the hold node at tt moved the conversion by 9.3 mV at the input, where the circuit with C_S parked on VCM moved by 0.7 mV (doc/failures.md).
 
 The drawn quantizer signs off on its own: `signoff run signoff/quantizer.toml` ends in SIGNOFF PASS with zero DRC errors, an LVS match, RDY within 15 ns at every corner on the extracted netlist, both at the bin centres and within 1 uV of the thresholds 7|8, 11|12, 5|6 and 8|9, every such conversion giving one of the two codes beside its threshold, and the planted layout fault caught by LVS. Its corners are the four of the lock and ff_hot (ff, 1.32 V, 85 C, bcs passives), where RDY is 6.5 ns and no code is off. The bisected thresholds lie within 0.05 LSB_q of each other over the five corners: 7|8 at -0.41 to -0.44, 11|12 at 3.58 to 3.62, 5|6 at -2.40 to -2.50 and 8|9 at 0.56 to 0.57 LSB_q. Its area is 20,915 um2 (171.4 um by 122.0 um), with 972 fF of extracted wiring.
 
@@ -64,11 +65,10 @@ The figure above is made from build/gds/quantizer.gds by `make layout-png` (layo
 
 Open items, each with its reason in `signoff/pending`. No row of the specification is among them.
 - The drawn feedback DAC's locked limits have no configuration yet, because the DAC is not drawn.
-- The model's SNDR misses the 52 dB stretch at ss with the hold node's bow, as above.
-- Through an update the hold node's gain is 2.3 to 3.7 % below the tracking gain that the trim search measures at ss and ss_cold, so the loop gain through an update is about 0.975 at ss and 0.957 at ss_cold (estimated from the model's parameters).
+- Through an update the hold node's gain is 1.9 % (ss) and 2.9 % (ss_cold) below the tracking gain that the trim search measures, so the loop gain through an update is about 0.98 and 0.97 of the chosen G_total (estimated from the model's parameters of the model bench, run by hand at both corners on commit 898ab17).
 - The StrongARM latch has 4.67 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.61 mV.
 - G_S spreads from 0.244 to 0.254 over the corners against 0.25 within 1 %; the trim search takes it up.
-- At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range. The crossings were run on the quantizer before its changes for decisions beside a threshold and for ff at 85 C, and were not run again.
+- At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range. The crossings were run on the quantizer before its changes for decisions beside a threshold and for ff at 85 C, and on the hold node before C_S parked on the references, and were not run again.
 
 ## Use
 
@@ -172,17 +172,18 @@ The model was run once at ss with 30 seeded draws of every DAC and C_S unit (0.8
 
 ## CPU time
 
-CPU seconds of the benches in the sign-off run of commit 75bd50a, one ngspice thread per run, with six runs sharing six cores. tran, psr, model and events print their own CPU time (`cpu_seconds`, the Python driver and its runs). tran also prints the CPU seconds of its transistor half, the trim search and the transient, and cpu_per_clock is that half over its 99 clocks.
+CPU seconds of the benches in the sign-off run of commit ca8b446, one ngspice thread per run, with six runs sharing six cores. tran, psr, model and events print their own CPU time (`cpu_seconds`, the Python driver and its runs). tran also prints the CPU seconds of its transistor half, the trim search and the transient, and cpu_per_clock is that half over its 99 clocks.
 
 | Bench | tt | ss | ss_cold | ff | Budget |
 |---|---|---|---|---|---|
-| tran, whole (trim search, three resets, above-range segment and ramp on transistors: 99 clocks; the model's block runs, the model and its idle sweeps) | 452 s | 456 s | 482 s | 476 s | 2100 s |
-| tran, transistor half | 355 s (3.58 s per clock) | 362 s (3.65) | 378 s (3.82) | 376 s (3.80) | |
-| psr (trim search, 14 clocks, 3 us of ripple) | 79 s | 80 s | 99 s | 93 s | 300 s |
-| model (block runs and 16,448 clocks of the model) | - | 125 s | - | - | 300 s |
-| events (block runs and 4,160 clocks of the model) | 114 s | - | - | - | |
+| tran, whole (trim search, three resets, above-range segment and ramp on transistors: 99 clocks; the model's block runs, the model and its idle sweeps) | 491 s | 486 s | 534 s | 507 s | 2100 s |
+| tran, transistor half | 392 s (3.96 s per clock) | 391 s (3.95) | 432 s (4.36) | 409 s (4.13) | |
+| tran_bottom (trim search and the transistor half with 30 clocks at 0.1 V: 123 clocks) | - | - | 499 s (4.06 s per clock) | - | |
+| psr (trim search, 14 clocks, 3 us of ripple) | 97 s | 98 s | 105 s | 102 s | 300 s |
+| model (block runs and 16,448 clocks of the model) | - | 133 s | - | - | 300 s |
+| events (block runs and 4,160 clocks of the model) | 119 s | - | - | - | |
 
-`.ci/run` on a clean clone with an empty HOME took 15.9 minutes of wall time and 79.4 CPU minutes on six cores (`taskset -c 2-7 /usr/bin/time -v`, user plus system), and, pinned to two cores (`taskset -c 0,1`), 41.4 minutes and 77.9 CPU minutes; both ran at the same time on separate cores. The budget is 180 CPU minutes, and 100 minutes of wall time on two cores. Most of the gain over the 198 CPU minutes of the sign-off run of 89ae61f is the machine: tran of that tree at ss_cold took 532 CPU s here (a hand run of `signoff sim`) against 1328 s in its sign-off run, so this machine is about 2.5 times as fast. The modulator's transient in tran, the trim search of every modulator bench and psr's transient run at reltol 5e-4 instead of 1e-4. In tran that gave the same code after all 111 edges at tt and ss_cold with 355 time points per clock instead of about 650, and in psr the same ripple within 0.1 uV at ss_cold. At 1e-3 tran stopped with a timestep too small at tt, and with xtrtol 1 it took 1295 s at tt on the earlier machine (doc/failures.md). The DC segments are 13 clocks long, four after the expected lock, with the settled code taken over those four, the offset deck reads its latch 12 ns after sampling in 1 mV DC steps, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration, with steps of at most 0.1 ns, where each corner took 190 to 211 CPU s in hand runs of `signoff sim`. The model's threshold run holds SMP high while the half-step midpoint charges.
+`.ci/run` on a clean clone with an empty HOME took 23.2 minutes of wall time and 90.9 CPU minutes on six cores (`taskset -c 2-7 /usr/bin/time -v`, user plus system), and, pinned to two cores (`taskset -c 0,1`), 51.5 minutes and 92.5 CPU minutes; both ran at the same time on separate cores, and both gave the same figures. tran_bottom adds about 8 CPU minutes. The budget is 180 CPU minutes, and 100 minutes of wall time on two cores. Most of the gain over the 198 CPU minutes of the sign-off run of 89ae61f is the machine: tran of that tree at ss_cold took 532 CPU s here (a hand run of `signoff sim`) against 1328 s in its sign-off run, so this machine is about 2.5 times as fast. The modulator's transient in tran, the trim search of every modulator bench and psr's transient run at reltol 5e-4 instead of 1e-4. In tran that gave the same code after all 111 edges at tt and ss_cold with 355 time points per clock instead of about 650, and in psr the same ripple within 0.1 uV at ss_cold. At 1e-3 tran stopped with a timestep too small at tt, and with xtrtol 1 it took 1295 s at tt on the earlier machine (doc/failures.md). The DC segments are 13 clocks long, four after the expected lock, with the settled code taken over those four, the offset deck reads its latch 12 ns after sampling in 1 mV DC steps, and the bisections beside the quantizer's thresholds run once per corner, in the quantizer's configuration, with steps of at most 0.1 ns, where each corner took 190 to 211 CPU s in hand runs of `signoff sim`. The model's threshold run holds SMP high while the half-step midpoint charges.
 
 Earlier attempts at the CPU time are in doc/failures.md: xtrtol 5 stopped the modulator at ff and tt, Gear took twice the time, vntol 1e-5 changed close decisions at ss_cold, KLU doubled the Newton iterations, and chgtol 5e-14 stopped ngspice in tran at ss and in agree at ss_cold. The modulator's transient at reltol 5e-4 stops with a timestep too small for some states of the circuit, such as a latch that has sat balanced through the power-up (doc/failures.md), so a change to the quantizer is checked with tran at every corner.
 

@@ -11,7 +11,7 @@ Every figure in this datasheet comes from one run: {{RUN}}. The corners are tt (
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VIN | in | 0.1 to 1.096 V | signal input, 1 kOhm source assumed |
-| VCM | in | 0.6 V | common mode of the hold node and pre-amplifier |
+| VCM | in | 0.6 V | common mode of the hold node and pre-amplifier; it must equal the mean of VREFP and VREFN, since C_S parks on those: 10 mV too high moved the conversion by 9.3 mV at the input at tt (hand run of the hold node) |
 | VREFP, VREFN | in | 1.1 V, 0.1 V | DAC and quantizer references, 50 Ohm source assumed |
 | VDDA | supply | 1.08 to 1.32 V | pre-amplifier, bias, latch, quantizer switches |
 | VDDD | supply | 1.08 to 1.32 V | clock generator, switch drivers, SAR logic, conversion control |
@@ -69,7 +69,7 @@ The ripple reaches the held residue through A1's gate-drain capacitance. The bia
 
 ## Agreement of the model
 
-After its transistor run, the tran bench takes the model's parameters from block runs at its corner and runs the noiseless model on the same VIN and RST_N. The codes are compared clock by clock on the clocks that ramp_error counts, and the search clocks of the three DC segments are compared and printed beside them.
+After its transistor run, the tran bench takes the model's parameters from block runs at its corner and runs the noiseless model on the same VIN and RST_N. The codes are compared clock by clock on the clocks that ramp_error counts, and the search clocks of the three DC segments are compared and printed beside them. The 0.6 V segment starts its search exactly at the DAC level of code 64, so its first decision is a toss: in this run at ss the transistors went up and the model down, which is the search difference of 64; the transistors then settled at 64 and the model at 63.
 
 {{AGREE}}
 
