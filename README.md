@@ -14,7 +14,7 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents and one netlist comment only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents, the datasheet's generator and one netlist comment only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
