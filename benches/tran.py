@@ -27,7 +27,7 @@ DC_INPUTS = (0.6, 1.05, 0.15)
 ABOVE_RANGE = 1.12
 
 # The ramp after a still input at the bottom of the range: the code comes down from 1.05 V at 5 LSB
-# per clock and rests at 0 for the last of the 30 clocks before the reset.
+# per clock and rests at 0 for the last six of the 30 clocks before the reset.
 BOTTOM = 0.1
 BOTTOM_CLOCKS = 30
 SAMPLE_AFTER_EDGE = 15e-9

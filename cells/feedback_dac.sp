@@ -115,7 +115,7 @@ XMPARK TOP PARK_B VCM VCM sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u 
 XCS1 TOP SAMPLE_P dac_unit64 $ C_S, 128 units of the DAC's own unit so VIN and the DAC see one gain; this half parks on VREFP
 XCS2 TOP SAMPLE_N dac_unit64 $ this half parks on VREFN
 XMSINP SAMPLE_P TRACK VIN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half the input switch for half of C_S; VIN spans 0.1 to 1.1 V and the long channel keeps mid-range on at ss_cold
-XMSIPP SAMPLE_P TRACK_B VIN VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 3 kOhm with the NMOS at mid-range and ss_cold, input pole above 300 MHz
+XMSIPP SAMPLE_P TRACK_B VIN VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1.7 kOhm with the NMOS at mid-range and ss_cold; with the 1 kOhm source the input pole is near 300 MHz
 XMSINN SAMPLE_N TRACK VIN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as for the other half
 XMSIPN SAMPLE_N TRACK_B VIN VDDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as for the other half
 XMSCP SAMPLE_P UPDATE_B VREFP VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice bit 6's stacked pair for 64 units; 4 and 12 um bent the static transfer more at ss_cold

@@ -49,7 +49,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 Three planted faults were caught in the same run: a start-up pull-down wired to VBN (bias_startup), bit 5 of the feedback DAC built of 16 units instead of 32 (sndr, 23.6 dB against 48, since the model reads the unit counts from the netlist) and the step clipped at 4 instead of 5 (logic_bench, 2222 failures). The quantizer's configuration catches the fourth, a missing via on the N array's bottom plates, by LVS.
 
 Margins under 20 % and what sets them:
-- Every ramp input lies about 0.1 LSB from a threshold, so the ramp rows move a code by one LSB where the input path's error changes by 0.1 LSB along the ramp. No code moves at any corner in this run (0.036 to 0.042 LSB, and 0.038 LSB after the input rested at 0.1 V). Before C_S parked on the references, the hold node's static transfer bent by 0.41 LSB at ss_cold, and the same rows read 0.97 and 0.99 LSB (doc/failures.md). With the code walked from 8 to 120 and back and VIN at each code's level, it now bends by 0.10 LSB at ss_cold, 0.09 at ss, 0.02 at tt and 0.03 at ff, peak to peak about its best line, in a hand deck with the schematic hold node; no CI bench measures that transfer.
+- Every ramp input lies about 0.1 LSB from a threshold, so the ramp rows move a code by one LSB where the input path's error changes by 0.1 LSB along the ramp. No code moves at any corner in this run (0.036 to 0.042 LSB, and 0.038 LSB after the input rested at 0.1 V; by hand, `signoff sim` of tran_bottom read 0.038 / 0.037 / 0.043 LSB at tt / ss / ff). Before C_S parked on the references, the hold node's static transfer bent by 0.41 LSB at ss_cold, and the same rows read 0.97 LSB (ramp_error at ss_cold, sign-off run of 75bd50a) and 0.99 LSB (tran_bottom at ss_cold, a `signoff sim` run of the old circuit, doc/failures.md). With the code walked from 8 to 120 and back and VIN at each code's level, it now bends by 0.10 LSB at ss_cold, 0.09 at ss, 0.02 at tt and 0.03 at ff, peak to peak about its best line, in a hand deck with the schematic hold node; no CI bench measures that transfer.
 - The search clocks of the 0.6 V segment at ss differ by 64 between the model and the transistors: that input lies exactly on the DAC level of code 64, so the first decision is a toss, and the transistors settle at 64 where the model settles at 63. The counted ramp clocks agree exactly at every corner.
 - Supply ripple at ff is 11 % inside its limit. The coupling is A1's gate-drain capacitance to its resistively loaded drains, 5.2 fF, and the hold gain is lowest at ff (G_S = 0.244), which raises the figure referred to the input.
 - RDY at ss is 1.5 ns (10 %) inside its limit for inputs within 1 uV of a threshold, where the balanced latch takes about 2 ns longer than at a bin centre. The figure grows without bound as the input nears the threshold, so it moves by a few tenths of a nanosecond with where the last steps of the bisection land.

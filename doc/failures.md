@@ -26,7 +26,7 @@ Each entry is a failure met while the circuit was built and closed over its corn
 
 **Memory under mismatch read high with small steps.** The two orientations of C_H2 use separate switches, so their offsets alternate from one update to the next. Fix: the mismatch bench steps by 24 LSB, where sigma is 0.10 % instead of 0.26 % with 8 LSB.
 
-**The static transfer bent at 1.08 V, and the ramp row held or failed by the input's history at ss_cold.** With the code walked from 8 to 120 and back in steps of 8, VIN at each code's ideal level, five updates at each (a hand deck built like the memory bench, schematic hold node, 300 fF for the quantizer), VRES - VCM read -0.57 mV at code 8, -0.27 mV at 40, -0.62 mV at 64 and -1.52 mV at 112 at ss_cold: 0.41 LSB at the input peak to peak about the best line, 0.28 LSB at ss, 0.04 LSB at tt and 0.03 LSB at ff. Driving only the update inverters from 1.32 V cut it to 0.11 LSB, and only C_S's park switches 0.15 LSB; boosting the park, join, track, hold or bit drivers changed nothing. Cause: C_S's bottom, parked on VCM through switches with 0.48 V of gate drive, reached VCM about 0.5 ns after the DAC's bottoms reached the references, so the park switch let TOP swing and then recover with a 1.1 ns time constant. At the park's release TOP was still 2.2 mV below VCM at code 120, by an amount that followed VIN and the code. Fix: C_S in two halves of 64 units whose bottoms take VREFP and VREFN in the update, through 8 and 4 um switches with full overdrive. The same deck reads 0.10 LSB at ss_cold, 0.09 at ss, 0.02 at tt and 0.03 at ff, while the memory bench at each corner moves memory by at most 0.47 % (ss, now -0.20 %), G_S by under 0.1 % and the hold node's offset by at most 0.31 mV. The cost: the conversion is referred to the mean of VREFP and VREFN, so VCM must equal it; with VCM 10 mV high the same deck at tt moved by 9.3 mV at the input, where the old circuit moved by 0.7 mV. On the tran bench at ss_cold with VIN at 0.1 V for 30 clocks before the ramp's reset, the old circuit read 0.988 LSB with its errors spanning 1.94 LSB, and the new one reads 0.038 LSB. Attempts left out: a 32 um park switch in four fingers with a 24 um join (0.06 LSB, but memory -1.75 % at ss_cold and G_S 0.235 at ff, and re-centred with C_H1 of 57 and C_H2 of 100 units memory still spanned -1.42 to +1.31 %); a 32 um park with the 12 um join (static offset +5.4 mV at VRES at ss_cold, +8.5 mV at ff); a 32 um park in one finger (3.7 LSB); C_S's park on VCM at twice the width (0.47 LSB); its halves switched by copies of bit 6's switches (0.13 LSB); 4 / 2 um, 6 / 3 um and 12 / 6 um switches to the references (0.18, 0.11 and 0.14 LSB).
+**The static transfer bent at 1.08 V, and the ramp row held or failed by the input's history at ss_cold.** With the code walked from 8 to 120 and back in steps of 8, VIN at each code's ideal level, five updates at each (a hand deck built like the memory bench, schematic hold node, 300 fF for the quantizer), VRES - VCM read -0.57 mV at code 8, -0.27 mV at 40, -0.62 mV at 64 and -1.52 mV at 112 at ss_cold: 0.41 LSB at the input peak to peak about the best line, 0.28 LSB at ss, 0.04 LSB at tt and 0.03 LSB at ff. Driving only the update inverters from 1.32 V cut it to 0.11 LSB, and only C_S's park switches 0.15 LSB; boosting the park, join, track, hold or bit drivers changed nothing. Cause: C_S's bottom, parked on VCM through switches with 0.48 V of gate drive, reached VCM about 0.5 ns after the DAC's bottoms reached the references, so the park switch let TOP swing and then recover with a 1.1 ns time constant. At the park's release TOP was still 2.2 mV below VCM at code 120, by an amount that followed VIN and the code. Fix: C_S in two halves of 64 units whose bottoms take VREFP and VREFN in the update, through 8 and 4 um switches with full overdrive. The same deck reads 0.10 LSB at ss_cold, 0.09 at ss, 0.02 at tt and 0.03 at ff, while the memory bench at each corner moves memory by at most 0.47 % (ss, now -0.20 %), G_S by under 0.1 % and the hold node's offset by at most 0.31 mV. The cost: the conversion is referred to the mean of VREFP and VREFN, so VCM must equal it; with VCM 10 mV high the same deck at tt moved by 9.3 mV at the input, where the old circuit moved by 0.7 mV. On the tran bench at ss_cold with VIN at 0.1 V for 30 clocks before the ramp's reset, the old circuit read 0.988 LSB with its errors spanning 1.94 LSB, and the new one reads 0.038 LSB; by hand the same bench read 0.038 / 0.037 / 0.043 LSB at tt / ss / ff (`signoff sim` of commit 2ca724f's circuit). Attempts left out: a 32 um park switch in four fingers with a 24 um join (0.06 LSB, but memory -1.75 % at ss_cold and G_S 0.235 at ff, and re-centred with C_H1 of 57 and C_H2 of 100 units memory still spanned -1.42 to +1.31 %); a 32 um park with the 12 um join (static offset +5.4 mV at VRES at ss_cold, +8.5 mV at ff); a 32 um park in one finger (3.7 LSB); C_S's park on VCM at twice the width (0.47 LSB); its halves switched by copies of bit 6's switches (0.13 LSB); 4 / 2 um, 6 / 3 um and 12 / 6 um switches to the references (0.18, 0.11 and 0.14 LSB).
 
 **A single PMOS finger wider than about 16 um loses its current in the kit's model.** At 10 mV and the gate at VSS with source and body on VCM, a 0.2 um PMOS passes 0.49 uA/um at ss_cold up to 12 um in one finger, 0.43 at 16 um, 0.26 at 20 um and 0.02 at 32 um, and 0.49 uA/um at any width in fingers of 4 um; the same holds at tt, ss and ff. A single NMOS finger grows stronger with width instead. Fix: no single PMOS finger above 16 um; a wider switch is fingered.
 
@@ -44,7 +44,7 @@ Each entry is a failure met while the circuit was built and closed over its corn
 
 **xtrtol = 5 stopped the modulator.** It saved about a sixth of the time points, but at ff the run stopped 0.63 us after the first clock with a timestep too small, and at tt it stopped in a close StrongARM decision. Fix: xtrtol stays at 3, with steps of up to 2 ns in the quiet stretches.
 
-**The ripple bench stopped at ff once C_S parked on the references.** In the sign-off run of commit 3ace0e9, psr at ff stopped with a timestep too small at 2.0129 us, as the timer ended PHI1E in the first clock; tran at ff and psr at the other corners ran. Its transient started from a 0.5 ns step where tran takes 0.2 ns. Fix: psr takes tran's 0.2 ns, which ran at all four corners with the same ripple within 5 uV (0.846 / 0.793 / 0.731 / 0.888 mV, tt / ss / ss_cold / ff, `signoff sim` on the fixed tree). reltol 3e-4 and a 1 ns largest step also passed the same instant in a hand run that stopped at 2.2 us.
+**The ripple bench stopped at ff once C_S parked on the references.** In the sign-off run of commit 3ace0e9, psr at ff stopped with a timestep too small at 2.0129 us, as the timer ended PHI1E in the first clock; tran at ff and psr at the other corners ran. Its transient started from a 0.5 ns step where tran takes 0.2 ns. Which device set the step there was not found: the clock generator's timer and pulse nodes moved fastest at the last accepted point, and nothing on the hold node did. Fix: psr takes tran's 0.2 ns, which ran at all four corners with the same ripple within 5 uV (0.846 / 0.793 / 0.731 / 0.888 mV, tt / ss / ss_cold / ff, `signoff sim` on the fixed tree). reltol 3e-4 and a 1 ns largest step also passed the same instant in a hand run that stopped at 2.2 us.
 
 **vntol = 1e-5 changed close decisions at ss_cold.** The 63/64 alternation of the 0.6 V segment became a steady 63, so the DC decisions depend on the Newton tolerance. Not adopted.
 
