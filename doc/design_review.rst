@@ -153,7 +153,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - Switching tracks spaced apart, the SAR logic about nine times its first sizing, wider latch output inverters, output reset devices and tail, bottom-plate drivers three times wider. RDY is 8.5 / 14.0 / 11.5 / 5.4 ns on the extracted netlist.
      - rdy and quantizer_codes at every corner, extracted (signoff/quantizer.toml)
    * - 22
-     - G_S runs from 0.244 at ff to 0.254 at ss_cold against 0.25 within 1 %, because a sixth of the hold node is device and wire capacitance while the MIM corners move by 10 %.
+     - G_S runs from 0.244 at ff to 0.253 at ss_cold (trim search, sign-off run of commit a2189ec) against 0.25 within 1 %, because a sixth of the hold node is device and wire capacitance while the MIM corners move by 10 %.
      - low
      - None in this architecture. The trim search measures G_S G_A and takes it up. Listed in signoff/pending.
      - memory bench (hold_gain); trim search in every modulator bench

@@ -67,7 +67,7 @@ Open items, each with its reason in `signoff/pending`. No row of the specificati
 - The drawn feedback DAC's locked limits have no configuration yet, because the DAC is not drawn.
 - Through an update the hold node's gain is 1.9 % (ss) and 2.9 % (ss_cold) below the tracking gain that the trim search measures, so the loop gain through an update is about 0.98 and 0.97 of the chosen G_total (estimated from the model's parameters of the model bench, run by hand at both corners on commit 898ab17).
 - The StrongARM latch has 4.67 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.61 mV.
-- G_S spreads from 0.244 to 0.254 over the corners against 0.25 within 1 %; the trim search takes it up.
+- G_S spreads from 0.244 (ff) to 0.253 (ss_cold) over the corners in the trim search of the sign-off run against 0.25 within 1 %; the trim search takes it up.
 - At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range. The crossings were run on the quantizer before its changes for decisions beside a threshold and for ff at 85 C, and on the hold node before C_S parked on the references, and were not run again.
 
 ## Use
