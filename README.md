@@ -14,14 +14,14 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents, the datasheet's generator and one netlist comment only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents, the datasheet's generator and one netlist comment only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots; it is generated from the sign-off run of commit b1118a2, whose values.csv held the same figures as that of ca8b446.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Lock from reset (worst of 0.6, 1.05, 0.15 V) | 16 clocks | 9 | 9 | 9 | 9 | transistors | tran |
 | Ramp error, 4 LSB per clock | 1 LSB | 0.04 | 0.04 | 0.04 | 0.04 | transistors | tran |
 | Ramp error after 30 clocks at 0.1 V, the bottom of the range, before the ramp's reset | 1 LSB at ss_cold | - | - | 0.04 | - | transistors | tran_bottom |
-| Static offset that ramp_error removes | 1.5 LSB (design budget) | -0.33 | -0.42 | -0.33 | -0.33 | transistors | tran |
+| Static offset of the DC segments | 1.5 LSB (design budget) | -0.33 | -0.42 | -0.33 | -0.33 | transistors | tran |
 | Code and events with VIN at 1.12 V, above full scale | 127, 0 events | 127, 0 | 127, 0 | 127, 0 | 127, 0 | transistors | tran |
 | Events after lock in the three DC segments | none set | 0 | 2 | 0 | 0 | transistors | tran |
 | Analog power (VDDA, VREFP, VREFN, VCM) | 400 uW at tt | 152 uW | 143 uW | 92 uW | 154 uW | transistors | tran |

@@ -4,14 +4,14 @@
 
 abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator for the sensor port of an IHP SG13G2 radio SoC. It runs from 1.08 to 1.32 V on sg13_lv devices, clocks its residue at 20 MHz and reaches 56.1 dB SNDR in a 350 kHz band in its real-number model at the slow-hot corner. The input is subtracted from a switched-capacitor DAC level on a floating hold node, the residue is amplified by 4 and quantized to 4 bits, and the logic moves the code by up to 5 LSB per clock. A code leaves the IP only when the input has crossed a DAC level, so a quiet sensor costs the transmitter nothing.
 
-Every figure in this datasheet comes from one run: sign-off run of commit ca8b446, 2026-12-22. The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C), with the kit's matching resistor, capacitor and HBT corners.
+Every figure in this datasheet comes from one run: sign-off run of commit b1118a2, 2026-12-22. The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C), with the kit's matching resistor, capacitor and HBT corners.
 
 ## Ports
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VIN | in | 0.1 to 1.096 V | signal input, 1 kOhm source assumed |
-| VCM | in | 0.6 V | common mode of the hold node and pre-amplifier; it must equal the mean of VREFP and VREFN, since C_S parks on those: 10 mV too high moved the conversion by 9.3 mV at the input at tt (hand run of the hold node) |
+| VCM | in | 0.6 V | common mode of the hold node and pre-amplifier, 50 Ohm source assumed. It takes charge at every clock: the DAC's bottom plates rest on it while the hold node tracks and the top plate parks on it in the update. Through 1 kOhm the ramp error rose from 0.04 LSB to 0.53 / 0.96 / 0.73 LSB at tt / ss / ff against the limit of 1, and tran at ss_cold stopped with a timestep too small (hand runs of tran on commit b1118a2 with VCM through 1 kOhm). It must equal the mean of VREFP and VREFN, since C_S parks on those: 10 mV too high moved the conversion by 9.3 mV at the input at tt (hand run of the hold node) |
 | VREFP, VREFN | in | 1.1 V, 0.1 V | DAC and quantizer references, 50 Ohm source assumed |
 | VDDA | supply | 1.08 to 1.32 V | pre-amplifier, bias, latch, quantizer switches |
 | VDDD | supply | 1.08 to 1.32 V | clock generator, switch drivers, SAR logic, conversion control |
