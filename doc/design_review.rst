@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, rows 28 to 30 from the work that answered them, row 31 from the quantizer at ff, 85 C and 1.32 V, and row 32 from the ramp after an input at the bottom of the range.
+The plan was reviewed before any design work by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each row below is a case that held, with its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 11 come from the first review, rows 12 to 15 from the second, rows 16 to 18 from the first circuit, and rows R1 to R7 with rows 19 to 23 from the review of the first circuit and the work that closed it. Rows 24 to 27 come from the real-number model and its agreement with the transistors. Rows S1, S2, S3 and S7 come from the review of the whole specification built, rows 28 to 30 from the work that answered them, row 31 from the quantizer at ff, 85 C and 1.32 V, row 32 from the ramp after an input at the bottom of the range, and row S5, a finding of that same review, with the hand runs behind the datasheet's VCM row.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - high
      - None yet. The quiet mode is a later part. tran now prints the events after lock of each DC segment on the transistors and the model's idle rates with and without noise at every corner, which gate nothing. In the sign-off run of commit ca8b446 the 0.6 V segment made 2 events after lock at ss and no other segment made any, and the model made 0.164 / 0.188 / 0.129 / 0.166 events per clock with noise and 0.010 / 0.050 / 0 / 0.053 without (tt / ss / ss_cold / ff); without noise one level in twenty made events at tt and ss and two at ff.
      - tran at every corner (events_after_lock_060, _105, _015, idle_event_rate, idle_event_rate_noiseless)
+   * - S5
+     - Every bench drives VCM through 50 Ohm, and VCM takes charge at every clock: the DAC's bottom plates return to it at the transition into tracking and the top plate parks on it in the update. In hand runs of tran on commit b1118a2 with VCM through 1 kOhm (VIN 1 kOhm, references 50 Ohm, one corner each) the ramp error is 0.53 / 0.96 / 0.73 LSB at tt / ss / ff against 0.04 with 50 Ohm, lock is 9 clocks, and at ss_cold the transient stopped with a timestep too small at 2.44 us. In that run at ss, rerun by hand with its waveforms saved, VCM is kicked by up to 85 mV at the transition into tracking and is within 0.33 mV of 0.6 V 15 ns after the edge, VRES moves by up to 149 uV from 15 to 24 ns on the locked clocks (3.3 uV with 50 Ohm), the pre-amplifier's output still moves by up to 2.0 mV in the last 3 ns of sampling (0.2 uV), and RDY comes 9.75 to 11.76 ns after SMP falls, high at every next edge.
+     - high
+     - None yet. It belongs to the work on sources and supplies of an SoC. The datasheet's VCM row states the 50 Ohm source that the rows were run with, and the figures with 1 kOhm.
+     - hand runs of tran with VCM through 1 kOhm at tt, ss, ss_cold and ff on commit b1118a2; no bench in CI drives VCM through 1 kOhm
    * - S7
      - The model held one gain and one offset over the whole range and thresholds measured to 0.25 LSB_q, so the transistors read one LSB lower than the model on many clocks above mid-scale.
      - medium
@@ -210,7 +215,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - 29
      - Through an update the hold node's gain is 2.3 to 3.7 % below its tracking gain at ss and ss_cold, while the trim search measures the tracking gain, so the loop gain through an update is about 0.975 at ss and 0.957 at ss_cold.
      - medium
-     - None yet. It belongs to the work on the loop gain over temperature. With C_S parked on the references the gap is 1.9 % at ss and 2.9 % at ss_cold (the model bench run by hand at both corners on commit 898ab17, the same circuit). Listed as update_loop_gain in signoff/pending.
+     - None yet. It belongs to the work on the loop gain over temperature. With C_S parked on the references the gap is 1.9 % at ss (the model bench of the sign-off run of commit a2189ec, 0.2467 against 0.2514) and 2.9 % at ss_cold (the model bench run by hand on commit 898ab17, the same circuit). Listed as update_loop_gain in signoff/pending.
      - the model's hold-node run (input_gain against hold_gain)
    * - 30
      - The rdy bench's bisections start each run from zero, and the half-step midpoint charges with a time constant near 30 ns, so at ss it sits at 0.570 V of 0.600 V when sampling ends. The thresholds that it bisects lie 0.01 to 0.03 LSB_q from the settled ones.

@@ -14,7 +14,7 @@ abeam-delta is a 7-bit adaptive-resolution quasi-level-crossing delta modulator 
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents, the datasheet's generator and one netlist comment only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots; it is generated from the sign-off run of commit b1118a2, whose values.csv held the same figures as that of ca8b446.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this tree with an empty HOME (commit ca8b446, 2026-12-22; later commits change documents, the datasheet's generator, one netlist comment and the description of the static_offset row in signoff/abeam_delta.toml only). Both configurations ended in SIGNOFF PASS, at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The quantizer's configuration adds ff_hot (ff, 1.32 V, 85 C). "Transistors" means the whole modulator with every analog block on transistors, the quantizer as its extracted netlist and the logic in Icarus. "Extracted" means the drawn quantizer's extracted netlist alone with its real load, "schematic" one block's schematic with its real load, and "model" the real-number model with its parameters from block runs at the same corner. doc/datasheet.md gives every row at every corner, with the plots; it is generated from the sign-off run of commit b1118a2, whose values.csv held the same figures as that of ca8b446.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The figure above is made from build/gds/quantizer.gds by `make layout-png` (layo
 
 Open items, each with its reason in `signoff/pending`. No row of the specification is among them.
 - The drawn feedback DAC's locked limits have no configuration yet, because the DAC is not drawn.
-- Through an update the hold node's gain is 1.9 % (ss) and 2.9 % (ss_cold) below the tracking gain that the trim search measures, so the loop gain through an update is about 0.98 and 0.97 of the chosen G_total (estimated from the model's parameters of the model bench, run by hand at both corners on commit 898ab17).
+- Through an update the hold node's gain is 1.9 % (ss) and 2.9 % (ss_cold) below the tracking gain that the trim search measures, so the loop gain through an update is about 0.98 and 0.97 of the chosen G_total (estimated from the model's parameters: at ss from the model bench of the sign-off run of commit a2189ec, 0.2467 against 0.2514, and at ss_cold from the model bench run by hand on commit 898ab17, the same circuit).
 - The StrongARM latch has 4.67 mV offset sigma at its input against its 4 mV budget; the specification's offset row holds at 1.61 mV.
 - G_S spreads from 0.244 (ff) to 0.253 (ss_cold) over the corners in the trim search of the sign-off run against 0.25 within 1 %; the trim search takes it up.
 - At the crossings (doc/crossings.md) the hold node's memory is +2.50 % at ss_bcs and +1.52 % at ff_hot_low, and the loop gain is 0.884 at ss_bcs and 1.097 at ff_wcs with the trim at the end of its range. The crossings were run on the quantizer before its changes for decisions beside a threshold and for ff at 85 C, and on the hold node before C_S parked on the references, and were not run again.

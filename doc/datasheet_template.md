@@ -11,7 +11,7 @@ Every figure in this datasheet comes from one run: {{RUN}}. The corners are tt (
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VIN | in | 0.1 to 1.096 V | signal input, 1 kOhm source assumed |
-| VCM | in | 0.6 V | common mode of the hold node and pre-amplifier, 50 Ohm source assumed. It takes charge at every clock: the DAC's bottom plates rest on it while the hold node tracks and the top plate parks on it in the update. Through 1 kOhm the ramp error rose from 0.04 LSB to 0.53 / 0.96 / 0.73 LSB at tt / ss / ff against the limit of 1, and tran at ss_cold stopped with a timestep too small (hand runs of tran on commit b1118a2 with VCM through 1 kOhm). It must equal the mean of VREFP and VREFN, since C_S parks on those: 10 mV too high moved the conversion by 9.3 mV at the input at tt (hand run of the hold node) |
+| VCM | in | 0.6 V | common mode of the hold node and pre-amplifier, 50 Ohm source assumed. It takes charge at every clock: the DAC's bottom plates rest on it while the hold node tracks and the top plate parks on it in the update. Through 1 kOhm the ramp error rose from 0.04 LSB to 0.53 / 0.96 / 0.73 LSB at tt / ss / ff against the limit of 1, and tran at ss_cold stopped with a timestep too small (hand runs of tran on commit b1118a2 with VCM through 1 kOhm). It must equal the mean of VREFP and VREFN, since C_S parks on those: 10 mV too high moved the conversion by 9.3 mV at the input at tt (hand run of the hold node on commit 898ab17) |
 | VREFP, VREFN | in | 1.1 V, 0.1 V | DAC and quantizer references, 50 Ohm source assumed |
 | VDDA | supply | 1.08 to 1.32 V | pre-amplifier, bias, latch, quantizer switches |
 | VDDD | supply | 1.08 to 1.32 V | clock generator, switch drivers, SAR logic, conversion control |
